@@ -1,0 +1,58 @@
+* SUPPLY AND REFERENCES
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcommon vcm_src 0 {vcm}
+rcommon vcm_src vcm 100
+vrefpos vrefp_src 0 {vcm + vref/2}
+rrefpos vrefp_src vrefp 50
+vrefneg vrefn_src 0 {vcm - vref/2}
+rrefneg vrefn_src vrefn 50
+ibias_src vdd ibias {ibias}
+
+* CLOCK AND RESET
+* 2 MHz with 1 ns edges. RST_N is released 2 us in, between clock edges.
+vclock clk_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+rclock clk_src clk 100
+vreset rst_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
+rreset rst_src rst_n 100
+
+* TRIM PINS
+* trim_code runs from -63 to 63, and a negative code sets TRIM_SIGN.
+.param trim_code = 0
+.param trim_magnitude = {abs(trim_code)}
+vtrim0 trim0 0 {vdd * (floor(trim_magnitude / 1) - 2 * floor(trim_magnitude / 2))}
+vtrim1 trim1 0 {vdd * (floor(trim_magnitude / 2) - 2 * floor(trim_magnitude / 4))}
+vtrim2 trim2 0 {vdd * (floor(trim_magnitude / 4) - 2 * floor(trim_magnitude / 8))}
+vtrim3 trim3 0 {vdd * (floor(trim_magnitude / 8) - 2 * floor(trim_magnitude / 16))}
+vtrim4 trim4 0 {vdd * (floor(trim_magnitude / 16) - 2 * floor(trim_magnitude / 32))}
+vtrim5 trim5 0 {vdd * (floor(trim_magnitude / 32) - 2 * floor(trim_magnitude / 64))}
+vtrimsign trim_sign 0 {vdd * (trim_code < 0)}
+
+* SOURCE RESISTANCE
+* The deck drives srcp and srcn.
+rsourcep srcp inp 5k
+rsourcen srcn inn 5k
+
+* FILTER
+xdut inp inn outp outn clk rst_n ibias vcm vrefp vrefn
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign vdd vss kl_filter
+
+* ADC SAMPLING LOAD
+* The ADC tracks while integrator 4 holds (CLK high) and opens 3 ns before CLK falls, so the
+* sample is taken at the falling edge of track. Its capacitors are reset to VCM while CLK is low.
+vtrack track 0 pulse(0 {vdd} 10n 1n 1n 235n 500n)
+vtrackn trackn 0 pulse({vdd} 0 10n 1n 1n 235n 500n)
+vclear clear 0 pulse(0 {vdd} 260n 1n 1n 229n 500n)
+vclearn clearn 0 pulse({vdd} 0 260n 1n 1n 229n 500n)
+xadcsp outp adcp track trackn vdd vss kl_switch
+xadcsn outn adcn track trackn vdd vss kl_switch
+xadcrp adcp vcm clear clearn vdd vss kl_switch
+xadcrn adcn vcm clear clearn vdd vss kl_switch
+xadccp adcp vss cap_cmim w=25.767u l=25.767u
+xadccn adcn vss cap_cmim w=25.767u l=25.767u
+
+* START IN RESET
+.ic v(outp)=0.6 v(outn)=0.6 v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6
++ v(xdut.o3p)=0.6 v(xdut.o3n)=0.6 v(adcp)=0.6 v(adcn)=0.6
++ v(xdut.xint1.vgp)=0.3 v(xdut.xint1.vgn)=0.3 v(xdut.xint2.vgp)=0.3 v(xdut.xint2.vgn)=0.3
++ v(xdut.xint3.vgp)=0.3 v(xdut.xint3.vgn)=0.3 v(xdut.xint4.vgp)=0.3 v(xdut.xint4.vgn)=0.3

@@ -1,0 +1,30 @@
+kimladder step
+
+.include $ROOT/circuit/kl_integrator1.spice
+.include $ROOT/circuit/kl_integrator2.spice
+.include $ROOT/circuit/kl_integrator3.spice
+.include $ROOT/circuit/kl_integrator4.spice
+.include $ROOT/circuit/kl_filter.spice
+.include $ROOT/benches/harness.spice
+
+* STEPPED SOURCE
+* Plateaus at -0.4, -0.1, +0.1 and +0.4 V differential. Each is read 52 to 55 us after its step,
+* when the slowest Butterworth mode (8.3 us) has left less than 0.15% of the step.
+vstep srcd 0 pwl(0 -0.4 54u -0.4 54.1u -0.1 109u -0.1 109.1u 0.1 164u 0.1 164.1u 0.4 219u 0.4)
+bsourcep srcp 0 v = {vcm} + 0.5 * v(srcd)
+bsourcen srcn 0 v = {vcm} - 0.5 * v(srcd)
+
+.save v(track) v(adcp) v(adcn) v(srcp) v(srcn)
+
+.control
+set num_threads=1
+tran 5n 219u 0 20n
+let out = v(adcp) - v(adcn)
+let src = v(srcp) - v(srcn)
+let track = v(track)
+set wr_singlescale
+set wr_vecnames
+wrdata step.data track out src
+.endc
+
+.end

@@ -1,0 +1,24 @@
+.subckt kl_cmfb outp outn cmfb vcm vbn p1 p1n p2 p2n vdd vss
+
+* SENSE CAPACITORS
+xcsp outp cmfb cap_cmim w=11.5u l=11.5u
+xcsn outn cmfb cap_cmim w=11.5u l=11.5u
+
+* REFRESH CAPACITORS
+* Charged to vcm - vbn in p1 and put across the sense capacitors in p2
+xcrp lp rp cap_cmim w=8.1u l=8.1u
+xcrn ln rn cap_cmim w=8.1u l=8.1u
+
+* REFRESH SWITCHES
+xs1p lp vcm p1 p1n vdd vss kl_switch
+xs2p rp vbn p1 p1n vdd vss kl_switch
+xs1n ln vcm p1 p1n vdd vss kl_switch
+xs2n rn vbn p1 p1n vdd vss kl_switch
+
+* SHARING SWITCHES
+xs3p lp outp p2 p2n vdd vss kl_switch
+xs4p rp cmfb p2 p2n vdd vss kl_switch
+xs3n ln outn p2 p2n vdd vss kl_switch
+xs4n rn cmfb p2 p2n vdd vss kl_switch
+
+.ends kl_cmfb
