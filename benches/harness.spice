@@ -38,21 +38,29 @@ xdut inp inn outp outn clk rst_n ibias vcm vrefp vrefn
 + trim0 trim1 trim2 trim3 trim4 trim5 trim_sign vdd vss kl_filter
 
 * ADC SAMPLING LOAD
-* The ADC tracks while integrator 4 holds (CLK high) and opens 3 ns before CLK falls, so the
-* sample is taken at the falling edge of track. Its capacitors are reset to VCM while CLK is low.
-vtrack track 0 pulse(0 {vdd} 10n 1n 1n 235n 500n)
-vtrackn trackn 0 pulse({vdd} 0 10n 1n 1n 235n 500n)
+* The ADC samples on its bottom plates, as a SAR input does. Its sample is the filter output at
+* the falling edge of track, when the bottom plates open, 5 ns before CLK falls. The top plates
+* follow 2 ns later, and both plates are cleared to VCM while CLK is low, so every new
+* acquisition kicks back the whole step from VCM into integrator 4.
+vconnect connect 0 pulse(0 {vdd} 10n 1n 1n 235n 500n)
+vconnectn connectn 0 pulse({vdd} 0 10n 1n 1n 235n 500n)
+vtrack track 0 pulse(0 {vdd} 10n 1n 1n 233n 500n)
+vtrackn trackn 0 pulse({vdd} 0 10n 1n 1n 233n 500n)
 vclear clear 0 pulse(0 {vdd} 260n 1n 1n 229n 500n)
 vclearn clearn 0 pulse({vdd} 0 260n 1n 1n 229n 500n)
-xadcsp outp adcp track trackn vdd vss kl_switch
-xadcsn outn adcn track trackn vdd vss kl_switch
-xadcrp adcp vcm clear clearn vdd vss kl_switch
-xadcrn adcn vcm clear clearn vdd vss kl_switch
-xadccp adcp vss cap_cmim w=25.767u l=25.767u
-xadccn adcn vss cap_cmim w=25.767u l=25.767u
+xadctp outp adctp connect connectn vdd vss kl_switch
+xadctn outn adctn connect connectn vdd vss kl_switch
+xadcbp adcbp vcm track trackn vdd vss kl_switch
+xadcbn adcbn vcm track trackn vdd vss kl_switch
+xadcctp adctp vcm clear clearn vdd vss kl_switch
+xadcctn adctn vcm clear clearn vdd vss kl_switch
+xadccbp adcbp vcm clear clearn vdd vss kl_switch
+xadccbn adcbn vcm clear clearn vdd vss kl_switch
+xadccp adctp adcbp cap_cmim w=25.767u l=25.767u
+xadccn adctn adcbn cap_cmim w=25.767u l=25.767u
 
 * START IN RESET
 .ic v(outp)=0.6 v(outn)=0.6 v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6
-+ v(xdut.o3p)=0.6 v(xdut.o3n)=0.6 v(adcp)=0.6 v(adcn)=0.6
++ v(xdut.o3p)=0.6 v(xdut.o3n)=0.6 v(adctp)=0.6 v(adctn)=0.6 v(adcbp)=0.6 v(adcbn)=0.6
 + v(xdut.xint1.vgp)=0.3 v(xdut.xint1.vgn)=0.3 v(xdut.xint2.vgp)=0.3 v(xdut.xint2.vgn)=0.3
 + v(xdut.xint3.vgp)=0.3 v(xdut.xint3.vgn)=0.3 v(xdut.xint4.vgp)=0.3 v(xdut.xint4.vgn)=0.3

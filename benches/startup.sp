@@ -28,18 +28,25 @@ rsourcep vcm inp 5k
 rsourcen vcm inn 5k
 xdut inp inn outp outn clk rst_n ibias vcm vrefp vrefn
 + vss vss vss vss vss vss vss vdd vss kl_filter
+bconnect connect 0 v = v(vdd) * v(connect_unit)
+vconnect connect_unit 0 pulse(0 1 10n 1n 1n 235n 500n)
+bconnectn connectn 0 v = v(vdd) * (1 - v(connect_unit))
 btrack track 0 v = v(vdd) * v(track_unit)
-vtrack track_unit 0 pulse(0 1 10n 1n 1n 235n 500n)
+vtrack track_unit 0 pulse(0 1 10n 1n 1n 233n 500n)
 btrackn trackn 0 v = v(vdd) * (1 - v(track_unit))
 bclear clear 0 v = v(vdd) * v(clear_unit)
 vclear clear_unit 0 pulse(0 1 260n 1n 1n 229n 500n)
 bclearn clearn 0 v = v(vdd) * (1 - v(clear_unit))
-xadcsp outp adcp track trackn vdd vss kl_switch
-xadcsn outn adcn track trackn vdd vss kl_switch
-xadcrp adcp vcm clear clearn vdd vss kl_switch
-xadcrn adcn vcm clear clearn vdd vss kl_switch
-xadccp adcp vss cap_cmim w=25.767u l=25.767u
-xadccn adcn vss cap_cmim w=25.767u l=25.767u
+xadctp outp adctp connect connectn vdd vss kl_switch
+xadctn outn adctn connect connectn vdd vss kl_switch
+xadcbp adcbp vcm track trackn vdd vss kl_switch
+xadcbn adcbn vcm track trackn vdd vss kl_switch
+xadcctp adctp vcm clear clearn vdd vss kl_switch
+xadcctn adctn vcm clear clearn vdd vss kl_switch
+xadccbp adcbp vcm clear clearn vdd vss kl_switch
+xadccbn adcbn vcm clear clearn vdd vss kl_switch
+xadccp adctp adcbp cap_cmim w=25.767u l=25.767u
+xadccn adctn adcbn cap_cmim w=25.767u l=25.767u
 bcm1 cm1 0 v = (v(xdut.o1p) + v(xdut.o1n)) / 2
 bcm2 cm2 0 v = (v(xdut.o2p) + v(xdut.o2n)) / 2
 bcm3 cm3 0 v = (v(xdut.o3p) + v(xdut.o3n)) / 2

@@ -1,13 +1,15 @@
 .subckt kl_cmfb outp outn cmfb vcm vbn p1 p1n p2 p2n vdd vss
 
 * SENSE CAPACITORS
-xcsp outp cmfb cap_cmim w=11.5u l=11.5u
+xcsp outp cmfb cap_cmim w=11.5u l=11.5u  ; 0.2 pF, four times the gate load of one folding sink pair
 xcsn outn cmfb cap_cmim w=11.5u l=11.5u
 
 * REFRESH CAPACITORS
-* Charged to vcm - vbn in p1 and put across the sense capacitors in p2
-xcrp lp rp cap_cmim w=8.1u l=8.1u
-xcrn ln rn cap_cmim w=8.1u l=8.1u
+* Charged to vcm - vbn in p1 and put across the sense capacitors in p2. Equal to the sense
+* capacitors, so each clock halves the common-mode error and a start from a rail settles within
+* 20 mV in about six clocks.
+xcrp lp rp cap_cmim w=11.5u l=11.5u
+xcrn ln rn cap_cmim w=11.5u l=11.5u
 
 * REFRESH SWITCHES
 xs1p lp vcm p1 p1n vdd vss kl_switch

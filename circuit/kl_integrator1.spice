@@ -14,16 +14,12 @@ xcip outp vgn cap_cmim w=47.635u l=47.635u
 xcin outn vgp cap_cmim w=47.635u l=47.635u
 
 * RIGHT PLATES
-* Every branch shares one right-plate node per side. Its 2.25 pF would give 2.2 times the
-* R_on*C of a single switch, so each side has two switches in parallel.
+* Every branch shares one right-plate node per side, 2.25 pF, which one switch settles with
+* 2.7 kOhm x 2.25 pF = 6 ns at slow_1p08V_0C.
 xsrpp1 rpp vgn p1e p1en vdd vss kl_switch
-xsrpp2 rpp vgn p1e p1en vdd vss kl_switch
 xsrpn1 rpn vgp p1e p1en vdd vss kl_switch
-xsrpn2 rpn vgp p1e p1en vdd vss kl_switch
-xsrpp3 rpp vcmi p2e p2en vdd vss kl_switch
-xsrpp4 rpp vcmi p2e p2en vdd vss kl_switch
-xsrpn3 rpn vcmi p2e p2en vdd vss kl_switch
-xsrpn4 rpn vcmi p2e p2en vdd vss kl_switch
+xsrpp2 rpp vcmi p2e p2en vdd vss kl_switch
+xsrpn2 rpn vcmi p2e p2en vdd vss kl_switch
 
 * INPUT BRANCH
 * 0.8666 pF, cross-coupled for a positive coefficient, raised 0.967% for the source loading

@@ -16,15 +16,11 @@ xcin1 outn vgp cap_cmim w=54.575u l=54.575u
 xcin2 outn vgp cap_cmim w=54.575u l=54.575u
 
 * RIGHT PLATES
-* 1.59 pF on each shared node, so two switches in parallel
+* Every branch shares one right-plate node per side, 1.59 pF
 xsrpp1 rpp vgn p2e p2en vdd vss kl_switch
-xsrpp2 rpp vgn p2e p2en vdd vss kl_switch
 xsrpn1 rpn vgp p2e p2en vdd vss kl_switch
-xsrpn2 rpn vgp p2e p2en vdd vss kl_switch
-xsrpp3 rpp vcmi p1e p1en vdd vss kl_switch
-xsrpp4 rpp vcmi p1e p1en vdd vss kl_switch
-xsrpn3 rpn vcmi p1e p1en vdd vss kl_switch
-xsrpn4 rpn vcmi p1e p1en vdd vss kl_switch
+xsrpp2 rpp vcmi p1e p1en vdd vss kl_switch
+xsrpn2 rpn vcmi p1e p1en vdd vss kl_switch
 
 * FROM INTEGRATOR 1
 * 0.9874 pF, cross-coupled for a positive coefficient

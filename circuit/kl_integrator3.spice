@@ -16,15 +16,11 @@ xcin1 outn vgp cap_cmim w=50.923u l=50.923u
 xcin2 outn vgp cap_cmim w=50.923u l=50.923u
 
 * RIGHT PLATES
-* 1.44 pF on each shared node, so two switches in parallel
+* Every branch shares one right-plate node per side, 1.44 pF
 xsrpp1 rpp vgn p1e p1en vdd vss kl_switch
-xsrpp2 rpp vgn p1e p1en vdd vss kl_switch
 xsrpn1 rpn vgp p1e p1en vdd vss kl_switch
-xsrpn2 rpn vgp p1e p1en vdd vss kl_switch
-xsrpp3 rpp vcmi p2e p2en vdd vss kl_switch
-xsrpp4 rpp vcmi p2e p2en vdd vss kl_switch
-xsrpn3 rpn vcmi p2e p2en vdd vss kl_switch
-xsrpn4 rpn vcmi p2e p2en vdd vss kl_switch
+xsrpp2 rpp vcmi p2e p2en vdd vss kl_switch
+xsrpn2 rpn vcmi p2e p2en vdd vss kl_switch
 
 * FROM INTEGRATOR 2
 * 0.8389 pF, cross-coupled for a positive coefficient

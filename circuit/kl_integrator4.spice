@@ -14,15 +14,11 @@ xcip outp vgn cap_cmim w=41.793u l=41.793u
 xcin outn vgp cap_cmim w=41.793u l=41.793u
 
 * RIGHT PLATES
-* 1.45 pF with the trim array on each shared node, so two switches in parallel
+* Every branch and the trim array share one right-plate node per side, 1.45 pF
 xsrpp1 rpp vgn p2e p2en vdd vss kl_switch
-xsrpp2 rpp vgn p2e p2en vdd vss kl_switch
 xsrpn1 rpn vgp p2e p2en vdd vss kl_switch
-xsrpn2 rpn vgp p2e p2en vdd vss kl_switch
-xsrpp3 rpp vcmi p1e p1en vdd vss kl_switch
-xsrpp4 rpp vcmi p1e p1en vdd vss kl_switch
-xsrpn3 rpn vcmi p1e p1en vdd vss kl_switch
-xsrpn4 rpn vcmi p1e p1en vdd vss kl_switch
+xsrpp2 rpp vcmi p1e p1en vdd vss kl_switch
+xsrpn2 rpn vcmi p1e p1en vdd vss kl_switch
 
 * FROM INTEGRATOR 3
 * 0.6620 pF, cross-coupled for a positive coefficient

@@ -1,0 +1,290 @@
+OTA loop gain of each integrator in its integrating and holding phases
+
+* Each loop is cut at the OTA inputs. The inductors carry a servo that holds the outputs at zero
+* differential for the operating point, to the OTA inputs and to the returned nodes alike. The
+* 1 F capacitors inject the test signal, and a dummy kl_ota loads the returned nodes with the
+* same input capacitance. The switched-capacitor CMFB
+* cannot set its own level in .ac, so a second servo reaches cmfb through an inductor. Its
+* switches stay in the state of the phase under test. Every integrator shares its refresh
+* capacitors in P2, so they load the outputs in the holding phase of integrators 1 and 3 and in
+* the integrating phase of integrators 2 and 4. Branch switches are kl_switch instances with
+* static gates.
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+
+* INTEGRATING PHASE
+* CI from each output to the opposite input. The right plates of the branches share one node,
+* reached through two switches in parallel, and the left plates go to quiet nodes through one
+* switch each. The damping branch samples its own output.
+.subckt integrating vdd vcm ci=1 ci2=0 b1=1 b2=1 damp=0 share=0
+ib vdd bias {ibias}
+xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+bgnd vgnd 0 v='v(vcmi)'
+xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
+
+* CMFB in refresh (share = 0) or sharing (share = 1)
+.if (share > 0)
+xcmfb outp outn cmfb vcm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
+.else
+xcmfb outp outn cmfb vcm vbn vdd 0 0 vdd vdd 0 kl_cmfb
+.endif
+xdummy rp rn dop don vbn vbp vbpc vbnc vbn vdd 0 kl_ota
+vdop dop vcm 0
+vdon don vcm 0
+
+* loop cut and servos
+bsp sp 0 v='v(vgnd) - 5*(v(outp)-v(outn))/2'
+bsn sn 0 v='v(vgnd) + 5*(v(outp)-v(outn))/2'
+lsp sp ip 1e9
+lsn sn in 1e9
+cip ip acp 1
+cin in acn 1
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+lrp rp sp 1e12
+lrn rn sn 1e12
+bcm cs 0 v='v(vbn) + 5*((v(outp)+v(outn))/2 - v(vcm))'
+lcm cs cmfb 1e9
+
+* integrating capacitors
+xcip outp rn cap_cmim w={ci*1e-6} l={ci*1e-6}
+xcin outn rp cap_cmim w={ci*1e-6} l={ci*1e-6}
+.if (ci2 > 0)
+xcip2 outp rn cap_cmim w={ci2*1e-6} l={ci2*1e-6}
+xcin2 outn rp cap_cmim w={ci2*1e-6} l={ci2*1e-6}
+.endif
+
+* right plates
+xsrp1 rpp rn vdd 0 vdd 0 kl_switch
+xsrp2 rpp rn vdd 0 vdd 0 kl_switch
+xsrn1 rpn rp vdd 0 vdd 0 kl_switch
+xsrn2 rpn rp vdd 0 vdd 0 kl_switch
+
+* branches
+xc1p l1p rpp cap_cmim w={b1*1e-6} l={b1*1e-6}
+xs1p l1p vcm vdd 0 vdd 0 kl_switch
+xc1n l1n rpn cap_cmim w={b1*1e-6} l={b1*1e-6}
+xs1n l1n vcm vdd 0 vdd 0 kl_switch
+xc2p l2p rpp cap_cmim w={b2*1e-6} l={b2*1e-6}
+xs2p l2p vcm vdd 0 vdd 0 kl_switch
+xc2n l2n rpn cap_cmim w={b2*1e-6} l={b2*1e-6}
+xs2n l2n vcm vdd 0 vdd 0 kl_switch
+.if (damp > 0)
+xcdp ldp rpp cap_cmim w={damp*1e-6} l={damp*1e-6}
+xsdp ldp outp vdd 0 vdd 0 kl_switch
+xcdn ldn rpn cap_cmim w={damp*1e-6} l={damp*1e-6}
+xsdn ldn outn vdd 0 vdd 0 kl_switch
+.endif
+
+* estimated wiring
+cwop outp 0 30f
+cwon outn 0 30f
+cwrp rp 0 30f
+cwrn rn 0 30f
+cwpp rpp 0 25f
+cwpn rpn 0 25f
+cw1p l1p 0 10f
+cw1n l1n 0 10f
+cw2p l2p 0 10f
+cw2n l2n 0 10f
+.ends integrating
+
+* HOLDING PHASE
+* The inputs see CI, the OTA and 50 fF of wiring and switch junctions. Each output drives the
+* branches of the neighbours, whose right plates sit on their virtual grounds (held here at
+* VCMI), through one switch on each plate.
+.subckt holding vdd vcm ci=1 ci2=0 h1=1 h2=0 share=1
+ib vdd bias {ibias}
+xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+bgnd vgnd 0 v='v(vcmi)'
+xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
+
+* CMFB in refresh (share = 0) or sharing (share = 1)
+.if (share > 0)
+xcmfb outp outn cmfb vcm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
+.else
+xcmfb outp outn cmfb vcm vbn vdd 0 0 vdd vdd 0 kl_cmfb
+.endif
+xdummy rp rn dop don vbn vbp vbpc vbnc vbn vdd 0 kl_ota
+vdop dop vcm 0
+vdon don vcm 0
+
+* loop cut and servos
+bsp sp 0 v='v(vgnd) - 5*(v(outp)-v(outn))/2'
+bsn sn 0 v='v(vgnd) + 5*(v(outp)-v(outn))/2'
+lsp sp ip 1e9
+lsn sn in 1e9
+cip ip acp 1
+cin in acn 1
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+lrp rp sp 1e12
+lrn rn sn 1e12
+bcm cs 0 v='v(vbn) + 5*((v(outp)+v(outn))/2 - v(vcm))'
+lcm cs cmfb 1e9
+
+* integrating capacitors
+xcip outp rn cap_cmim w={ci*1e-6} l={ci*1e-6}
+xcin outn rp cap_cmim w={ci*1e-6} l={ci*1e-6}
+.if (ci2 > 0)
+xcip2 outp rn cap_cmim w={ci2*1e-6} l={ci2*1e-6}
+xcin2 outn rp cap_cmim w={ci2*1e-6} l={ci2*1e-6}
+.endif
+
+* loads of the neighbours
+xs1p outp l1p vdd 0 vdd 0 kl_switch
+xc1p l1p r1p cap_cmim w={h1*1e-6} l={h1*1e-6}
+xr1p r1p vgnd vdd 0 vdd 0 kl_switch
+xs1n outn l1n vdd 0 vdd 0 kl_switch
+xc1n l1n r1n cap_cmim w={h1*1e-6} l={h1*1e-6}
+xr1n r1n vgnd vdd 0 vdd 0 kl_switch
+.if (h2 > 0)
+xs2p outp l2p vdd 0 vdd 0 kl_switch
+xc2p l2p r2p cap_cmim w={h2*1e-6} l={h2*1e-6}
+xr2p r2p vgnd vdd 0 vdd 0 kl_switch
+xs2n outn l2n vdd 0 vdd 0 kl_switch
+xc2n l2n r2n cap_cmim w={h2*1e-6} l={h2*1e-6}
+xr2n r2n vgnd vdd 0 vdd 0 kl_switch
+.endif
+
+* estimated wiring
+cwop outp 0 30f
+cwon outn 0 30f
+cwrp rp 0 50f
+cwrn rn 0 50f
+.ends holding
+
+* LOOPS
+* Capacitor sides in um from circuit/kl_ladder.txt. Integrator 4 carries 0.45 pF of trim array
+* on its virtual ground and the 1 pF ADC sampling capacitor in its holding phase. The two phases
+* are two passes, because eight loops in one operating point do not converge.
+.param phase=1
+.if (phase == 1)
+x1 vdd vcm integrating ci=47.635 b1=23.983 b2=19.947 damp=22.739
+x2 vdd vcm integrating ci=54.575 ci2=54.575 b1=25.603 b2=19.947 share=1
+x3 vdd vcm integrating ci=50.923 ci2=50.923 b1=23.595 b2=19.947
+x4 vdd vcm integrating ci=41.793 b1=20.955 b2=17.27 damp=19.947 share=1
+.else
+x1 vdd vcm holding ci=47.635 h1=25.603
+x2 vdd vcm holding ci=54.575 ci2=54.575 h1=19.947 h2=23.595 share=0
+x3 vdd vcm holding ci=50.923 ci2=50.923 h1=19.947 h2=20.955
+x4 vdd vcm holding ci=41.793 h1=19.947 h2=25.77 share=0
+.endif
+
+.control
+set num_threads=1
+
+* LOOP GAIN
+* A loop with no unity crossing has no margin, so the run stops with an error and prints none.
+* The gain margin is printed as well, because a peaking boost loop shows there first. The sweep
+* starts at 1 kHz, below the dominant pole of every loop; lower down, gate leakage at the
+* virtual ground takes over from CI in the hot corner and the loop gain no longer means much.
+let failed = 0
+foreach phase 1 2
+  if $phase = 2
+    alterparam phase=2
+    reset
+  end
+  ac dec 50 1k 10g
+  set plot_$phase = $curplot
+  foreach n 1 2 3 4
+    let t = -(v(x{$n}.rp)-v(x{$n}.rn))/(v(x{$n}.ip)-v(x{$n}.in))
+    let mag = db(t)
+    let ph = 180/pi*cph(t)
+    let f = real(frequency)
+
+    * first fall through 0 dB, interpolated on a log frequency axis
+    let ugf = -1
+    let phu = -1000
+    let k = 1
+    while k < length(mag)
+      if mag[k-1] > 0
+        if mag[k] <= 0
+          let a = mag[k-1]/(mag[k-1]-mag[k])
+          let ugf = f[k-1]*(f[k]/f[k-1])^a
+          let phu = ph[k-1] + a*(ph[k]-ph[k-1])
+          break
+        end
+      end
+      let k = k + 1
+    end
+
+    * first fall through -180 deg, for the gain margin
+    let gmar = 1000
+    let k = 1
+    while k < length(ph)
+      if ph[k-1] > -180
+        if ph[k] <= -180
+          let a = (ph[k-1]+180)/(ph[k-1]-ph[k])
+          let gmar = -(mag[k-1] + a*(mag[k]-mag[k-1]))
+          break
+        end
+      end
+      let k = k + 1
+    end
+
+    let pm{$n} = 180 + phu
+    let gm{$n} = gmar
+    let ugf{$n} = ugf
+    let dc{$n} = mag[0]
+    if ugf <= 0
+      echo "error: loop of integrator $n in pass $phase has no unity-gain crossing"
+      let failed = failed + 1
+    end
+    if phu < -900
+      let failed = failed + 1
+    end
+  end
+end
+
+* WORSE PHASE
+foreach n 1 2 3 4
+  let pm_i = {$plot_1}.pm{$n}
+  let pm_h = {$plot_2}.pm{$n}
+  let ugf_i = {$plot_1}.ugf{$n}
+  let ugf_h = {$plot_2}.ugf{$n}
+  let gm_i = {$plot_1}.gm{$n}
+  let gm_h = {$plot_2}.gm{$n}
+  let dc_i = {$plot_1}.dc{$n}
+  let dc_h = {$plot_2}.dc{$n}
+  let pm = pm_i
+  let ugf = ugf_i
+  if pm_h < pm_i
+    let pm = pm_h
+    let ugf = ugf_h
+  end
+  let dc = dc_i
+  if dc_h < dc_i
+    let dc = dc_h
+  end
+  let gmar = gm_i
+  if gm_h < gm_i
+    let gmar = gm_h
+  end
+  let ugf_mhz = ugf/1e6
+  let ugf_i_mhz = ugf_i/1e6
+  let ugf_h_mhz = ugf_h/1e6
+  if failed = 0
+    echo "phase_margin_{$n}_deg = $&pm"
+    echo "phase_margin_{$n}_integrating_deg = $&pm_i"
+    echo "phase_margin_{$n}_hold_deg = $&pm_h"
+    echo "unity_gain_{$n}_mhz = $&ugf_mhz"
+    echo "unity_gain_{$n}_integrating_mhz = $&ugf_i_mhz"
+    echo "unity_gain_{$n}_hold_mhz = $&ugf_h_mhz"
+    echo "dc_gain_{$n}_db = $&dc"
+    if gmar < 999
+      echo "gain_margin_{$n}_db = $&gmar"
+    else
+      echo "note: loop of integrator $n never reaches -180 deg below 10 GHz"
+    end
+  end
+end
+
+if failed > 0
+  quit 1
+end
+.endc
+
+.end
