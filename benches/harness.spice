@@ -8,6 +8,10 @@ rrefpos vrefp_src vrefp 50
 vrefneg vrefn_src 0 {vcm - vref/2}
 rrefneg vrefn_src vrefn 50
 ibias_src vdd ibias {ibias}
+* The die decouples VCM and the trim references where they enter the macro.
+cdecouple_vcm vcm 0 20p
+cdecouple_vrefp vrefp 0 10p
+cdecouple_vrefn vrefn 0 10p
 
 * CLOCK AND RESET
 * 2 MHz with 1 ns edges. RST_N is released 2 us in, between clock edges.
@@ -38,18 +42,16 @@ xdut inp inn outp outn clk rst_n ibias vcm vrefp vrefn
 + trim0 trim1 trim2 trim3 trim4 trim5 trim_sign vdd vss kl_filter
 
 * ADC SAMPLING LOAD
-* The ADC samples on its bottom plates, as a SAR input does. Its sample is the filter output at
-* the falling edge of track, when the bottom plates open, 5 ns before CLK falls. The top plates
-* follow 2 ns later, and both plates are cleared to VCM while CLK is low, so every new
-* acquisition kicks back the whole step from VCM into integrator 4.
-vconnect connect 0 pulse(0 {vdd} 10n 1n 1n 235n 500n)
-vconnectn connectn 0 pulse({vdd} 0 10n 1n 1n 235n 500n)
+* The ADC samples on its bottom plates, as a SAR input does, so its sample is the filter output
+* at the falling edge of track, 6 ns before CLK falls. Both plates are cleared to VCM while CLK
+* is low, so every acquisition kicks the whole step from VCM back into integrator 4. The clear
+* pulses share the clock's edges to spare the simulator two breakpoints a period.
 vtrack track 0 pulse(0 {vdd} 10n 1n 1n 233n 500n)
 vtrackn trackn 0 pulse({vdd} 0 10n 1n 1n 233n 500n)
-vclear clear 0 pulse(0 {vdd} 260n 1n 1n 229n 500n)
-vclearn clearn 0 pulse({vdd} 0 260n 1n 1n 229n 500n)
-xadctp outp adctp connect connectn vdd vss kl_switch
-xadctn outn adctn connect connectn vdd vss kl_switch
+vclear clear 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+vclearn clearn 0 pulse({vdd} 0 250n 1n 1n 249n 500n)
+xadctp outp adctp track trackn vdd vss kl_switch
+xadctn outn adctn track trackn vdd vss kl_switch
 xadcbp adcbp vcm track trackn vdd vss kl_switch
 xadcbn adcbn vcm track trackn vdd vss kl_switch
 xadcctp adctp vcm clear clearn vdd vss kl_switch

@@ -1,42 +1,42 @@
 OTA loop gain of each integrator in its integrating and holding phases
 
-* Each loop is cut at the OTA inputs. The inductors carry a servo that holds the outputs at zero
-* differential for the operating point, to the OTA inputs and to the returned nodes alike. The
-* 1 F capacitors inject the test signal, and a dummy kl_ota loads the returned nodes with the
-* same input capacitance. The switched-capacitor CMFB
-* cannot set its own level in .ac, so a second servo reaches cmfb through an inductor. Its
-* switches stay in the state of the phase under test. Every integrator shares its refresh
-* capacitors in P2, so they load the outputs in the holding phase of integrators 1 and 3 and in
-* the integrating phase of integrators 2 and 4. Branch switches are kl_switch instances with
-* static gates.
-
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
-vcm vcm 0 {vcm}
+vcm cm 0 {vcm}
 
 * INTEGRATING PHASE
 * CI from each output to the opposite input. The right plates of the branches share one node,
 * reached through two switches in parallel, and the left plates go to quiet nodes through one
-* switch each. The damping branch samples its own output.
-.subckt integrating vdd vcm ci=1 ci2=0 b1=1 b2=1 damp=0 share=0
+* switch each. The damping branch samples its own output. Branch switches are kl_switch
+* instances with static gates, so their on-resistance is in the loop.
+.subckt integrating vdd cm ci=1 ci2=0 b1=1 b2=1 damp=0 share=0
 ib vdd bias {ibias}
 xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
 bgnd vgnd 0 v='v(vcmi)'
 xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
 * CMFB in refresh (share = 0) or sharing (share = 1)
+* Its switches stay in the state of the phase under test. Every integrator shares in P2, so the
+* refresh capacitors load the outputs in the holding phase of integrators 1 and 3 and in the
+* integrating phase of integrators 2 and 4.
 .if (share > 0)
-xcmfb outp outn cmfb vcm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn cmfb vcm vbn vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbn vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
+
+* dummy input load on the returned nodes
 xdummy rp rn dop don vbn vbp vbpc vbnc vbn vdd 0 kl_ota
-vdop dop vcm 0
-vdon don vcm 0
+vdop dop cm 0
+vdon don cm 0
 
 * loop cut and servos
-bsp sp 0 v='v(vgnd) - 5*(v(outp)-v(outn))/2'
-bsn sn 0 v='v(vgnd) + 5*(v(outp)-v(outn))/2'
+* For the operating point, the inductors close a servo from the outputs back to the OTA inputs
+* and to the returned nodes alike, shifted from VCM to VCMI. The sources have unit gain because
+* the operating point did not converge with stiffer behavioural ones. The switched-capacitor
+* CMFB cannot set its own level in .ac, so a second servo reaches cmfb through an inductor.
+esp sp vgnd outn cm 1
+esn sn vgnd outp cm 1
 lsp sp ip 1e9
 lsn sn in 1e9
 cip ip acp 1
@@ -45,7 +45,8 @@ vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
 lrp rp sp 1e12
 lrn rn sn 1e12
-bcm cs 0 v='v(vbn) + 5*((v(outp)+v(outn))/2 - v(vcm))'
+ecm csum vbn poly(2) outp 0 outn 0 0 0.5 0.5
+vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
 
 * integrating capacitors
@@ -64,13 +65,13 @@ xsrn2 rpn rp vdd 0 vdd 0 kl_switch
 
 * branches
 xc1p l1p rpp cap_cmim w={b1*1e-6} l={b1*1e-6}
-xs1p l1p vcm vdd 0 vdd 0 kl_switch
+xs1p l1p cm vdd 0 vdd 0 kl_switch
 xc1n l1n rpn cap_cmim w={b1*1e-6} l={b1*1e-6}
-xs1n l1n vcm vdd 0 vdd 0 kl_switch
+xs1n l1n cm vdd 0 vdd 0 kl_switch
 xc2p l2p rpp cap_cmim w={b2*1e-6} l={b2*1e-6}
-xs2p l2p vcm vdd 0 vdd 0 kl_switch
+xs2p l2p cm vdd 0 vdd 0 kl_switch
 xc2n l2n rpn cap_cmim w={b2*1e-6} l={b2*1e-6}
-xs2n l2n vcm vdd 0 vdd 0 kl_switch
+xs2n l2n cm vdd 0 vdd 0 kl_switch
 .if (damp > 0)
 xcdp ldp rpp cap_cmim w={damp*1e-6} l={damp*1e-6}
 xsdp ldp outp vdd 0 vdd 0 kl_switch
@@ -95,7 +96,7 @@ cw2n l2n 0 10f
 * The inputs see CI, the OTA and 50 fF of wiring and switch junctions. Each output drives the
 * branches of the neighbours, whose right plates sit on their virtual grounds (held here at
 * VCMI), through one switch on each plate.
-.subckt holding vdd vcm ci=1 ci2=0 h1=1 h2=0 share=1
+.subckt holding vdd cm ci=1 ci2=0 h1=1 h2=0 share=1
 ib vdd bias {ibias}
 xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
 bgnd vgnd 0 v='v(vcmi)'
@@ -103,17 +104,19 @@ xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
 * CMFB in refresh (share = 0) or sharing (share = 1)
 .if (share > 0)
-xcmfb outp outn cmfb vcm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn cmfb vcm vbn vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbn vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
+
+* dummy input load on the returned nodes
 xdummy rp rn dop don vbn vbp vbpc vbnc vbn vdd 0 kl_ota
-vdop dop vcm 0
-vdon don vcm 0
+vdop dop cm 0
+vdon don cm 0
 
 * loop cut and servos
-bsp sp 0 v='v(vgnd) - 5*(v(outp)-v(outn))/2'
-bsn sn 0 v='v(vgnd) + 5*(v(outp)-v(outn))/2'
+esp sp vgnd outn cm 1
+esn sn vgnd outp cm 1
 lsp sp ip 1e9
 lsn sn in 1e9
 cip ip acp 1
@@ -122,7 +125,8 @@ vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
 lrp rp sp 1e12
 lrn rn sn 1e12
-bcm cs 0 v='v(vbn) + 5*((v(outp)+v(outn))/2 - v(vcm))'
+ecm csum vbn poly(2) outp 0 outn 0 0 0.5 0.5
+vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
 
 * integrating capacitors
@@ -162,15 +166,15 @@ cwrn rn 0 50f
 * are two passes, because eight loops in one operating point do not converge.
 .param phase=1
 .if (phase == 1)
-x1 vdd vcm integrating ci=47.635 b1=23.983 b2=19.947 damp=22.739
-x2 vdd vcm integrating ci=54.575 ci2=54.575 b1=25.603 b2=19.947 share=1
-x3 vdd vcm integrating ci=50.923 ci2=50.923 b1=23.595 b2=19.947
-x4 vdd vcm integrating ci=41.793 b1=20.955 b2=17.27 damp=19.947 share=1
+x1 vdd cm integrating ci=47.635 b1=23.983 b2=19.947 damp=22.739
+x2 vdd cm integrating ci=54.575 ci2=54.575 b1=25.603 b2=19.947 share=1
+x3 vdd cm integrating ci=50.923 ci2=50.923 b1=23.595 b2=19.947
+x4 vdd cm integrating ci=41.793 b1=20.955 b2=17.27 damp=19.947 share=1
 .else
-x1 vdd vcm holding ci=47.635 h1=25.603
-x2 vdd vcm holding ci=54.575 ci2=54.575 h1=19.947 h2=23.595 share=0
-x3 vdd vcm holding ci=50.923 ci2=50.923 h1=19.947 h2=20.955
-x4 vdd vcm holding ci=41.793 h1=19.947 h2=25.77 share=0
+x1 vdd cm holding ci=47.635 h1=25.603
+x2 vdd cm holding ci=54.575 ci2=54.575 h1=19.947 h2=23.595 share=0
+x3 vdd cm holding ci=50.923 ci2=50.923 h1=19.947 h2=20.955
+x4 vdd cm holding ci=41.793 h1=19.947 h2=25.77 share=0
 .endif
 
 .control
@@ -178,6 +182,8 @@ set num_threads=1
 
 * LOOP GAIN
 * A loop with no unity crossing has no margin, so the run stops with an error and prints none.
+* Each pass starts from an empty plot, so a failed analysis cannot leave the previous pass's
+* vectors in reach.
 * The gain margin is printed as well, because a peaking boost loop shows there first. The sweep
 * starts at 1 kHz, below the dominant pole of every loop; lower down, gate leakage at the
 * virtual ground takes over from CI in the hot corner and the loop gain no longer means much.
@@ -187,6 +193,7 @@ foreach phase 1 2
     alterparam phase=2
     reset
   end
+  setplot new
   ac dec 50 1k 10g
   set plot_$phase = $curplot
   foreach n 1 2 3 4
@@ -195,20 +202,28 @@ foreach phase 1 2
     let ph = 180/pi*cph(t)
     let f = real(frequency)
 
-    * first fall through 0 dB, interpolated on a log frequency axis
+    * every fall through 0 dB, interpolated on a log frequency axis; the worst one counts,
+    * so that a peak which rises back above 0 dB is judged too
     let ugf = -1
-    let phu = -1000
+    let phu = 1000
     let k = 1
     while k < length(mag)
       if mag[k-1] > 0
         if mag[k] <= 0
           let a = mag[k-1]/(mag[k-1]-mag[k])
-          let ugf = f[k-1]*(f[k]/f[k-1])^a
-          let phu = ph[k-1] + a*(ph[k]-ph[k-1])
-          break
+          let phk = ph[k-1] + a*(ph[k]-ph[k-1])
+          if ugf < 0
+            let ugf = f[k-1]*(f[k]/f[k-1])^a
+          end
+          if phk < phu
+            let phu = phk
+          end
         end
       end
       let k = k + 1
+    end
+    if ugf < 0
+      let phu = -1000
     end
 
     * first fall through -180 deg, for the gain margin

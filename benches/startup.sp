@@ -28,17 +28,14 @@ rsourcep vcm inp 5k
 rsourcen vcm inn 5k
 xdut inp inn outp outn clk rst_n ibias vcm vrefp vrefn
 + vss vss vss vss vss vss vss vdd vss kl_filter
-bconnect connect 0 v = v(vdd) * v(connect_unit)
-vconnect connect_unit 0 pulse(0 1 10n 1n 1n 235n 500n)
-bconnectn connectn 0 v = v(vdd) * (1 - v(connect_unit))
 btrack track 0 v = v(vdd) * v(track_unit)
 vtrack track_unit 0 pulse(0 1 10n 1n 1n 233n 500n)
 btrackn trackn 0 v = v(vdd) * (1 - v(track_unit))
 bclear clear 0 v = v(vdd) * v(clear_unit)
-vclear clear_unit 0 pulse(0 1 260n 1n 1n 229n 500n)
+vclear clear_unit 0 pulse(0 1 250n 1n 1n 249n 500n)
 bclearn clearn 0 v = v(vdd) * (1 - v(clear_unit))
-xadctp outp adctp connect connectn vdd vss kl_switch
-xadctn outn adctn connect connectn vdd vss kl_switch
+xadctp outp adctp track trackn vdd vss kl_switch
+xadctn outn adctn track trackn vdd vss kl_switch
 xadcbp adcbp vcm track trackn vdd vss kl_switch
 xadcbn adcbn vcm track trackn vdd vss kl_switch
 xadcctp adctp vcm clear clearn vdd vss kl_switch

@@ -1,13 +1,13 @@
 .subckt kl_cmfb outp outn cmfb vcm vbn p1 p1n p2 p2n vdd vss
 
 * SENSE CAPACITORS
-xcsp outp cmfb cap_cmim w=11.5u l=11.5u  ; 0.2 pF, four times the gate load of one folding sink pair
+xcsp outp cmfb cap_cmim w=11.5u l=11.5u  ; 0.2 pF, twice the gate load of one common-mode sink
 xcsn outn cmfb cap_cmim w=11.5u l=11.5u
 
 * REFRESH CAPACITORS
 * Charged to vcm - vbn in p1 and put across the sense capacitors in p2. Equal to the sense
-* capacitors, so each clock halves the common-mode error and a start from a rail settles within
-* 20 mV in about six clocks.
+* capacitors, so each clock halves the common-mode error and a start from a rail is within
+* 20 mV after four or five clocks.
 xcrp lp rp cap_cmim w=11.5u l=11.5u
 xcrn ln rn cap_cmim w=11.5u l=11.5u
 

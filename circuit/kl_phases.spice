@@ -19,7 +19,7 @@ xp1e_complement p1en early1 vdd vss sg13g2_inv_16 ; 2 pF, shares the input of th
 * falls one lead delay after it, 0.7 x 15k x 0.1p = 1 ns at typical.
 xlead1_r start1 lead1 vss rppd w=0.5u l=28.9u b=0 ; 15 kOhm
 xlead1_c lead1 vss cap_cmim w=8.1u l=8.1u ; 100 fF
-xlate1 late1 start1 lead1 vdd vss sg13g2_or2_2 ; drives one buf_16, one inv_16 and the reset clock
+xlate1 late1 start1 lead1 vdd vss sg13g2_or2_2 ; drives one buf_16 and one inv_16
 xp1_true p1 late1 vdd vss sg13g2_buf_16 ; 2 pF of switch gates
 xp1_complement p1n late1 vdd vss sg13g2_inv_16 ; 2 pF, shares the input of the true line
 
@@ -41,7 +41,7 @@ xp2e_complement p2en early2 vdd vss sg13g2_inv_16 ; 2 pF, shares the input of th
 * falls one lead delay after it, 0.7 x 15k x 0.1p = 1 ns at typical.
 xlead2_r start2 lead2 vss rppd w=0.5u l=28.9u b=0 ; 15 kOhm
 xlead2_c lead2 vss cap_cmim w=8.1u l=8.1u ; 100 fF
-xlate2 late2 start2 lead2 vdd vss sg13g2_or2_2 ; drives one buf_16, one inv_16 and the reset clock
+xlate2 late2 start2 lead2 vdd vss sg13g2_or2_2 ; drives one buf_16 and one inv_16
 xp2_true p2 late2 vdd vss sg13g2_buf_16 ; 2 pF of switch gates
 xp2_complement p2n late2 vdd vss sg13g2_inv_16 ; 2 pF, shares the input of the true line
 
@@ -54,10 +54,13 @@ xgap2_c gap2 vss cap_cmim w=8.1u l=8.1u ; 100 fF
 xgap2_buffer feedback2 gap2 vdd vss sg13g2_buf_1 ; squares the RC ramp for the NOR
 
 * RESET SYNCHRONISER
-* Both flops clock on the rising edge of late2, so rst falls while P2 is high and P1 is the first phase after release.
+* The flops clock on the rising edge of P2, so rst falls while P2 is high and P1 is the first
+* phase after release. Their clock stops once the release has passed both, so after reset they
+* hold a static state, draw no clock power and put no edges into the filter's transients.
 xreset_one reset_one vdd vss sg13g2_tiehi
-xsync1 sync1 late2 reset_one rst_n vdd vss sg13g2_dfrbpq_1
-xsync2 sync2 late2 sync1 rst_n vdd vss sg13g2_dfrbpq_1
+xsync_clock sync_clock p2n sync2 vdd vss sg13g2_nor2_1 ; P2 while sync2 is low
+xsync1 sync1 sync_clock reset_one rst_n vdd vss sg13g2_dfrbpq_1
+xsync2 sync2 sync_clock sync1 rst_n vdd vss sg13g2_dfrbpq_1
 xreset_drive reset_drive sync2 vdd vss sg13g2_buf_2 ; keeps the flop output at one load
 xrstn rstn reset_drive vdd vss sg13g2_buf_8 ; 1 pF of reset switch gates
 xrst rst reset_drive vdd vss sg13g2_inv_8 ; 1 pF, shares the input of rstn

@@ -13,12 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 
 CODE_LIMIT = 63
 NOMINAL_LSB = 0.25e-3  # input-referred
+PROBE_MINIMUM = 8
 SETTLE_LIMIT = 0.02 * NOMINAL_LSB
 DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0
 TRIM_VDD = 1.2
 TRAN_STEP = "5n"
-TRAN_STOP = 42e-6
+TRAN_STOP = 54e-6
 TITLE = "kimladder trim session"
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
@@ -158,20 +159,29 @@ def trim(session, temperature, vdd):
     def read(code):
         return session.read(code, TRIM_TEMPERATURE, TRIM_VDD)
 
-    # READ TWO CODES AROUND THE UNTRIMMED OUTPUT
+    # UNTRIMMED READ
     untrimmed = read(0)
-    low = read(-CODE_LIMIT)
-    high = read(CODE_LIMIT)
+
+    # PROBE AT THE NOMINAL ESTIMATE
+    # The probe code is where the nominal LSB puts the trimmed output, so it usually serves as
+    # the verify read too. It stays at least PROBE_MINIMUM codes from zero, so that the read
+    # noise of a few microvolts moves the measured LSB by well under 1%.
+    estimate = nearest_code(-untrimmed / (NOMINAL_LSB * DC_GAIN))
+    if abs(estimate) < PROBE_MINIMUM:
+        estimate = PROBE_MINIMUM if untrimmed <= 0 else -PROBE_MINIMUM
+    probe = read(estimate)
 
     # CODE
-    lsb = (high - low) / (2 * CODE_LIMIT)
-    if lsb == 0:
-        raise TrimError(f"codes -{CODE_LIMIT} and +{CODE_LIMIT} give the same output")
-    span = min(abs(high - untrimmed), abs(low - untrimmed))
+    lsb = (probe - untrimmed) / estimate
+    if abs(lsb) < 0.25 * NOMINAL_LSB * DC_GAIN:
+        raise TrimError(
+            f"code {estimate} moved the output by {(probe - untrimmed) * 1e6:.2f} uV, "
+            f"less than a quarter of its nominal {abs(estimate) * NOMINAL_LSB * 1e6:.0f} uV"
+        )
     code = nearest_code(-untrimmed / lsb)
 
     # VERIFY AND CORNER READ
-    verify = read(code)
+    verify = probe if code == estimate else read(code)
     corner = verify if same_conditions(temperature, vdd) else session.read(code, temperature, vdd)
 
     return {
@@ -180,7 +190,6 @@ def trim(session, temperature, vdd):
         "verify_offset_mv": 1e3 * verify / DC_GAIN,
         "code": code,
         "lsb_mv": 1e3 * lsb / DC_GAIN,
-        "span_mv": 1e3 * span / DC_GAIN,
         "sim_us": 1e6 * session.simulated,
     }
 

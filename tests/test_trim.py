@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kimladder.trim import Session, TrimError, nearest_code, session_netlist
+from kimladder.trim import TRAN_STOP, Session, TrimError, nearest_code, session_netlist
 from kimladder.waveform import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,7 +70,7 @@ def test_read_follows_code_temperature_and_supply(session, code, temperature, vd
 def test_simulated_time_counts_every_read(session):
     before = session.simulated
     session.read(0, 27.0, 1.2)
-    assert (session.simulated - before) * 1e6 == pytest.approx(42.0, abs=1e-9)
+    assert (session.simulated - before) == pytest.approx(TRAN_STOP, abs=1e-15)
 
 
 # PROCEDURE
@@ -85,12 +85,11 @@ def test_trim_at_a_hot_corner(tmp_path):
     corner = stub_output(code, 105.0, 1.32)
     assert figures["code"] == code
     assert figures["untrimmed_offset_mv"] == pytest.approx(OFFSET, abs=1e-5)
-    assert figures["lsb_mv"] == pytest.approx(SLOPE, abs=1e-6)
-    assert figures["span_mv"] == pytest.approx(63 * SLOPE - BOW * 63**2, abs=1e-4)
+    assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * code, abs=1e-6)
     assert figures["verify_offset_mv"] == pytest.approx(verify, abs=1e-5)
     assert figures["offset_mv"] == pytest.approx(abs(corner), abs=1e-5)
-    assert figures["sim_us"] == pytest.approx(5 * 42, abs=1e-6)
-    assert list(figures) == ["offset_mv", "untrimmed_offset_mv", "verify_offset_mv", "code", "lsb_mv", "span_mv", "sim_us"]
+    assert figures["sim_us"] == pytest.approx(3 * TRAN_STOP * 1e6, abs=1e-6)
+    assert list(figures) == ["offset_mv", "untrimmed_offset_mv", "verify_offset_mv", "code", "lsb_mv", "sim_us"]
 
 
 def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
@@ -99,7 +98,7 @@ def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
     figures = parse_figures(result.stdout)
     assert figures["offset_mv"] == pytest.approx(abs(figures["verify_offset_mv"]), abs=1e-9)
     assert figures["offset_mv"] == pytest.approx(stub_output(-12), abs=1e-5)
-    assert figures["sim_us"] == pytest.approx(4 * 42, abs=1e-6)
+    assert figures["sim_us"] == pytest.approx(2 * TRAN_STOP * 1e6, abs=1e-6)
 
 
 def test_code_is_clamped_to_the_array(tmp_path):
@@ -110,6 +109,29 @@ def test_code_is_clamped_to_the_array(tmp_path):
     assert figures["code"] == 63
     assert figures["verify_offset_mv"] == pytest.approx(stub_output(63, offset=-20.0), abs=1e-5)
     assert figures["offset_mv"] == pytest.approx(abs(stub_output(63, 0.0, 1.08, offset=-20.0)), abs=1e-5)
+
+
+def test_a_weak_array_takes_a_third_read_at_the_measured_code(tmp_path):
+    deck = stub_variant(tmp_path, "slope=0.26m bow=0.5u", "slope=0.15m bow=0.5u")
+    result = run_trim(tmp_path, deck=deck)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    lsb = 0.15 + BOW * -12  # probe at -12, where the nominal LSB puts it
+    code = -22  # -3.1 / 0.144 = -21.53
+    assert figures["lsb_mv"] == pytest.approx(lsb, abs=1e-6)
+    assert figures["code"] == code
+    assert figures["verify_offset_mv"] == pytest.approx(OFFSET + 0.15 * code + BOW * code**2, abs=1e-5)
+    assert figures["sim_us"] == pytest.approx(4 * TRAN_STOP * 1e6, abs=1e-6)
+
+
+def test_a_small_offset_probes_eight_codes_away(tmp_path):
+    deck = stub_variant(tmp_path, "offset=3.1m", "offset=-0.4m")
+    result = run_trim(tmp_path, deck=deck)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * 8, abs=1e-6)
+    assert figures["code"] == 2
+    assert figures["sim_us"] == pytest.approx(4 * TRAN_STOP * 1e6, abs=1e-6)
 
 
 def test_node_names_in_the_initial_solution_are_not_errors(tmp_path):
@@ -168,7 +190,7 @@ def test_trim_array_that_does_nothing_fails(tmp_path):
     deck = stub_variant(tmp_path, "slope=0.26m bow=0.5u", "slope=0 bow=0")
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode != 0
-    assert "same output" in result.stderr
+    assert "less than a quarter" in result.stderr
 
 
 def test_ngspice_crash_fails(tmp_path):

@@ -1,0 +1,58 @@
+kimladder trim span
+
+.include $ROOT/circuit/kl_integrator1.spice
+.include $ROOT/circuit/kl_integrator2.spice
+.include $ROOT/circuit/kl_integrator3.spice
+.include $ROOT/circuit/kl_integrator4.spice
+.include $ROOT/circuit/kl_filter.spice
+.include $ROOT/benches/harness.spice
+
+* SHORTED INPUT
+vsourcep srcp 0 {vcm}
+vsourcen srcn 0 {vcm}
+
+.save v(outp) v(outn)
+
+* Each code is read from reset, 52 us after release, as the mean of the outputs at the last
+* two ADC instants (track falls through half its swing at 244.5 ns into each period).
+.control
+set num_threads=1
+
+alterparam trim_code=0
+reset
+tran 5n 54u
+meas tran zero_a find v(outp,outn) at=53.2445u
+meas tran zero_b find v(outp,outn) at=53.7445u
+let read = (zero_a + zero_b) / 2
+set zero = "$&read"
+
+alterparam trim_code=63
+reset
+tran 5n 54u
+meas tran up_a find v(outp,outn) at=53.2445u
+meas tran up_b find v(outp,outn) at=53.7445u
+let read = (up_a + up_b) / 2
+set up = "$&read"
+
+alterparam trim_code=-63
+reset
+tran 5n 54u
+meas tran down_a find v(outp,outn) at=53.2445u
+meas tran down_b find v(outp,outn) at=53.7445u
+let read = (down_a + down_b) / 2
+set down = "$&read"
+
+let shift_up = 1e3 * ($up - $zero)
+let shift_down = 1e3 * ($down - $zero)
+let span = abs(shift_up)
+if abs(shift_down) < span
+  let span = abs(shift_down)
+end
+let untrimmed = 1e3 * $zero
+echo "untrimmed_offset_mv = $&untrimmed"
+echo "shift_up_mv = $&shift_up"
+echo "shift_down_mv = $&shift_down"
+echo "span_mv = $&span"
+.endc
+
+.end
