@@ -11,15 +11,16 @@ kimladder power
 vsourcep srcp 0 {vcm}
 vsourcen srcn 0 {vcm}
 
-* The average runs over 20 whole clock periods, 10 us after reset release.
-.meas tran supply_current avg i(vsupply) from=10u to=20u
-.meas tran power_mw param='-supply_current * vdd * 1e3'
+.save i(vsupply) v(vdd)
 
-.save i(vsupply)
-
+* The average runs over 20 whole clock periods, from 10 us, well after the reset release.
 .control
 set num_threads=1
 tran 5n 20u 0 20n
+meas tran supply_current avg i(vsupply) from=10u to=20u > /dev/null
+meas tran supply_voltage avg v(vdd) from=10u to=20u > /dev/null
+let power = -1e3 * supply_current * supply_voltage
+echo "power_mw = $&power"
 .endc
 
 .end

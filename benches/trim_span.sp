@@ -14,31 +14,35 @@ vsourcen srcn 0 {vcm}
 .save v(outp) v(outn)
 
 * Each code is read from reset, 52 us after release, as the mean of the outputs at the last
-* two ADC instants (track falls through half its swing at 244.5 ns into each period).
+* two ADC instants (track falls through half its swing at 244.5 ns into each period). The
+* measures print to /dev/null, so that only the figures below reach the log.
 .control
 set num_threads=1
 
 alterparam trim_code=0
 reset
 tran 5n 54u
-meas tran zero_a find v(outp,outn) at=53.2445u
-meas tran zero_b find v(outp,outn) at=53.7445u
+let diff = v(outp) - v(outn)
+meas tran zero_a find diff at=53.2445u > /dev/null
+meas tran zero_b find diff at=53.7445u > /dev/null
 let read = (zero_a + zero_b) / 2
 set zero = "$&read"
 
 alterparam trim_code=63
 reset
 tran 5n 54u
-meas tran up_a find v(outp,outn) at=53.2445u
-meas tran up_b find v(outp,outn) at=53.7445u
+let diff = v(outp) - v(outn)
+meas tran up_a find diff at=53.2445u > /dev/null
+meas tran up_b find diff at=53.7445u > /dev/null
 let read = (up_a + up_b) / 2
 set up = "$&read"
 
 alterparam trim_code=-63
 reset
 tran 5n 54u
-meas tran down_a find v(outp,outn) at=53.2445u
-meas tran down_b find v(outp,outn) at=53.7445u
+let diff = v(outp) - v(outn)
+meas tran down_a find diff at=53.2445u > /dev/null
+meas tran down_b find diff at=53.7445u > /dev/null
 let read = (down_a + down_b) / 2
 set down = "$&read"
 

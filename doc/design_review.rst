@@ -15,7 +15,7 @@ The plan of kimladder was reviewed before design work, by reading and arithmetic
    * - R1
      - A switched-capacitor integrator has no DC path at its virtual ground, so a transient starts from whatever the operating point left, often a rail, and the slow ladder mode (8.3 us) still holds 2% of that start after 32 us.
      - high
-     - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 comes first. Every bench starts in reset with ``.ic`` at VCM and VCMI, and reads wait 40 us after reset.
+     - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 comes first. Every bench starts in reset with ``.ic`` at VCM and VCMI. Trim reads end 47 us after the release, because the slowest pole pair rings with a 21 us period.
      - Reset switches in each integrator and the reset drive in ``kl_phases``. The trim bench fails a read that moves more than 2% of an LSB over its last two clock periods. The startup bench.
    * - R2
      - The hold phase has a feedback factor near 0.95 and a lighter load, so a margin of 60 degrees in the integrating phase can be 18 to 48 degrees in hold.
@@ -35,12 +35,12 @@ The plan of kimladder was reviewed before design work, by reading and arithmetic
    * - R5
      - The signal switch's worst point is near 0.75 V, where the NMOS stops conducting at 1.08 V.
      - medium
-     - Signal switches are sized at 0.75 V at slow_1p08V_0C.
+     - Signal switches are sized over the whole 0.25 to 0.85 V range at slow_1p08V_0C. On this kit the worst point is 0.58 V (7.7 kOhm), where both devices are weak, not 0.75 V (3.3 kOhm).
      - switch bench, row ``switch_conduction``
    * - R6
      - OTA settling and phase width were budgeted at 0 C, but gm and gate delays are worst at 105 C, while the non-overlap is shortest at ff, 1.32 V and 0 C.
      - medium
-     - Settling is budgeted at ss, 1.08 V and 105 C and non-overlap at ff, 1.32 V and 0 C, both run once outside CI.
+     - Settling is budgeted at ss, 1.08 V and 105 C and non-overlap at ff, 1.32 V and 0 C. The OTA settled to 0.1% in 189 ns at ss, 1.08 V and 105 C, and the phase generator gave 2.86 ns of non-overlap at ff, 1.32 V and 0 C, both in single runs outside CI.
      - phase bench at every corner, rows ``phase_nonoverlap`` and ``phase_window``
    * - R7
      - A start-up bench on one integrator recovers in 4 us while integrators 2 and 3 starting from the bottom rail stay off for about 19 cycles.

@@ -12,14 +12,14 @@ from kimladder.waveform import format_figures, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 
 CODE_LIMIT = 63
-NOMINAL_LSB = 0.25e-3  # input-referred
+NOMINAL_LSB = 0.253e-3  # input-referred, read at code 8 at typical on the schematic
 PROBE_MINIMUM = 8
 SETTLE_LIMIT = 0.02 * NOMINAL_LSB
 DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0
 TRIM_VDD = 1.2
 TRAN_STEP = "5n"
-TRAN_STOP = 54e-6
+TRAN_STOP = 50e-6
 TITLE = "kimladder trim session"
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
