@@ -1,5 +1,9 @@
 kimladder phase generator timing
 
+* The gaps are a few nanoseconds, so this deck tightens the project's loose time step, which
+* serves the filter benches but moves crossings here by tens of picoseconds.
+.option reltol=1e-4 trtol=7
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -13,7 +13,7 @@ vsourcen srcn 0 {vcm}
 
 .save v(outp) v(outn)
 
-* Each code is read from reset, 52 us after release, as the mean of the outputs at the last
+* Each code is read from reset, 43 us after the synchronised release, as the mean of the outputs at the last
 * two ADC instants (track falls through half its swing at 244.5 ns into each period). The
 * measures print to /dev/null, so that only the figures below reach the log.
 .control
@@ -21,28 +21,28 @@ set num_threads=1
 
 alterparam trim_code=0
 reset
-tran 5n 54u
+tran 5n 46u
 let diff = v(outp) - v(outn)
-meas tran zero_a find diff at=53.2445u > /dev/null
-meas tran zero_b find diff at=53.7445u > /dev/null
+meas tran zero_a find diff at=45.2445u > /dev/null
+meas tran zero_b find diff at=45.7445u > /dev/null
 let read = (zero_a + zero_b) / 2
 set zero = "$&read"
 
 alterparam trim_code=63
 reset
-tran 5n 54u
+tran 5n 46u
 let diff = v(outp) - v(outn)
-meas tran up_a find diff at=53.2445u > /dev/null
-meas tran up_b find diff at=53.7445u > /dev/null
+meas tran up_a find diff at=45.2445u > /dev/null
+meas tran up_b find diff at=45.7445u > /dev/null
 let read = (up_a + up_b) / 2
 set up = "$&read"
 
 alterparam trim_code=-63
 reset
-tran 5n 54u
+tran 5n 46u
 let diff = v(outp) - v(outn)
-meas tran down_a find diff at=53.2445u > /dev/null
-meas tran down_b find diff at=53.7445u > /dev/null
+meas tran down_a find diff at=45.2445u > /dev/null
+meas tran down_b find diff at=45.7445u > /dev/null
 let read = (down_a + down_b) / 2
 set down = "$&read"
 
@@ -52,8 +52,6 @@ let span = abs(shift_up)
 if abs(shift_down) < span
   let span = abs(shift_down)
 end
-let untrimmed = 1e3 * $zero
-echo "untrimmed_offset_mv = $&untrimmed"
 echo "shift_up_mv = $&shift_up"
 echo "shift_down_mv = $&shift_down"
 echo "span_mv = $&span"

@@ -15,7 +15,7 @@ The plan of kimladder was reviewed before design work, by reading and arithmetic
    * - R1
      - A switched-capacitor integrator has no DC path at its virtual ground, so a transient starts from whatever the operating point left, often a rail, and the slow ladder mode (8.3 us) still holds 2% of that start after 32 us.
      - high
-     - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 comes first. Every bench starts in reset with ``.ic`` at VCM and VCMI. Trim reads end 47 us after the release, because the slowest pole pair rings with a 21 us period.
+     - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 comes first. Every bench starts in reset with ``.ic`` at VCM and VCMI. Trim reads end 53 us after the release, because the slowest pole pair rings with a 21 us period.
      - Reset switches in each integrator and the reset drive in ``kl_phases``. The trim bench fails a read that moves more than 2% of an LSB over its last two clock periods. The startup bench.
    * - R2
      - The hold phase has a feedback factor near 0.95 and a lighter load, so a margin of 60 degrees in the integrating phase can be 18 to 48 degrees in hold.

@@ -43,12 +43,12 @@ The first phase generator made its 2 ns non-overlap from ten delay cells on each
 Reset re-asserting under a loose time step
 ------------------------------------------
 
-At ``reltol=1e-3`` and ``trtol=25`` the filter's output stayed near zero. The reset synchroniser's flops lost their state every few clocks, with a constant one on their D input, so the filter kept returning to reset. The flops were clocked on every P2 edge, and the loose truncation tolerance stepped over their internal transitions. With ``reltol=1e-4`` they held. The synchroniser's clock now stops once the release has passed both flops, so after reset the flops hold a static state. A read at code 20 then agreed with a ``reltol=1e-4`` run within 11 uV.
+At ``reltol=1e-3`` and ``trtol=25`` the filter's output stayed near zero. The reset synchroniser's flops lost their state every few clocks, with a constant one on their D input, so the filter kept returning to reset. The flops were clocked on every P2 edge, and the loose truncation tolerance stepped over their internal transitions. With ``reltol=1e-4`` they held. The synchroniser's clock now stops once the release has passed both flops, so after reset the flops hold a static state. A read at code 20, typical, then agreed with a ``reltol=1e-4`` run within 11 uV at ``trtol=25`` and within 54 uV at ``trtol=50``, which runs a third faster and is what every bench now uses.
 
 Trim read not settled at 40 us
 ------------------------------
 
-A read at code 20, typical, moved by 7 uV a clock period at 40 us after release, above the 5 uV (2% of an LSB) that the trim procedure accepts. The slowest Butterworth pair rings with a 21 us period and an 8.3 us decay, so its slope at 40 us is larger than a plain exponential would suggest. Reads now end 50 us into the run, 47 us after the synchronised release, where the same read moves less than 3 uV a period.
+A read at code 20, typical, moved by 7 uV a clock period at 40 us after release, above the 5 uV (2% of an LSB) that the trim procedure accepts. The slowest Butterworth pair rings with a 21 us period and an 8.3 us decay, so its slope at 40 us is larger than a plain exponential would suggest. With mismatch the ringing is larger than the final offset, because every OTA's offset is released from reset at once. One slow_1p08V_0C sample whose untrimmed offset settled at 1.2 mV still moved 6 uV a period at 50 us. Reads now end 56 us into the run, 53 us after the synchronised release.
 
 Trim bench without its leaves
 -----------------------------

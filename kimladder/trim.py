@@ -19,7 +19,7 @@ DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0
 TRIM_VDD = 1.2
 TRAN_STEP = "5n"
-TRAN_STOP = 50e-6
+TRAN_STOP = 56e-6
 TITLE = "kimladder trim session"
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
