@@ -43,7 +43,7 @@ The first phase generator made its 2 ns non-overlap from ten delay cells on each
 Reset re-asserting under a loose time step
 ------------------------------------------
 
-At ``reltol=1e-3`` and ``trtol=25`` the filter's output stayed near zero. The reset synchroniser's flops lost their state every few clocks, with a constant one on their D input, so the filter kept returning to reset. The flops were clocked on every P2 edge, and the loose truncation tolerance stepped over their internal transitions. With ``reltol=1e-4`` they held. The synchroniser's clock now stops once the release has passed both flops, so after reset the flops hold a static state. A read at code 20, typical, then agreed with a ``reltol=1e-4`` run within 11 uV at ``trtol=25`` and within 54 uV at ``trtol=50``, which runs a third faster and is what every bench now uses.
+At ``reltol=1e-3`` and ``trtol=25`` the filter's output stayed near zero. The reset synchroniser's flops lost their state every few clocks, with a constant one on their D input, so the filter kept returning to reset. The flops were clocked on every P2 edge, and the loose truncation tolerance stepped over their internal transitions. With ``reltol=1e-4`` they held. The synchroniser's clock now stops once the release has passed both flops, so after reset the flops hold a static state. A read at code 20, typical, then agreed with a ``reltol=1e-4`` run within 11 uV at ``trtol=25`` and within 54 uV at ``trtol=50``, which runs a third faster.
 
 Trim read not settled at 40 us
 ------------------------------
@@ -54,3 +54,13 @@ Trim bench without its leaves
 -----------------------------
 
 The trim bench failed on every sample with an unknown ``kl_prefilter``. For a command bench signoff's netlist holds only the named cell and the cells below it. The trim deck now includes the other leaf blocks, and ngspice keeps the first definition of a repeated subcircuit.
+
+Time step too small at trtol=50
+-------------------------------
+
+The first whole run used ``trtol=50`` for every bench. Two of the three step runs, one trim span run and two trim runs stopped on "timestep too small", at nodes vcm, rst_n and, once vcm was fixed, ibias. Pin capacitance on CLK and RST_N and ideal VCM and reference sources at the pins fixed the trim samples that had failed, but the step bench still stopped at another node. The filter decks now tighten the time step to ``trtol=25``, where the tones and step benches had run at all three corners, and the trim reads keep ``trtol=50`` to fit the thirty trim runs into the CI time. In the last whole run four of those thirty still stopped on it, so the offset row has fewer samples than it needs. This is not fixed yet.
+
+Trimmed offset drifts at the fast corner
+----------------------------------------
+
+In both whole runs every typical and slow sample that ran trimmed to 0.5 mV or less, but fast_1p32V_105C sample 1, trimmed to 0.1 mV at 27 C and 1.2 V, read 2.78 mV at 105 C and 1.32 V. The untrimmed offsets had a sigma of 8.4 mV at typical in the first run, and part of that offset moves with temperature, so a trim at 27 C does not hold at 105 C. This is not fixed yet and the offset row stands in the pending list.

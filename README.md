@@ -15,7 +15,30 @@ IBIAS --> bias network --> OTA bias lines, VCMI                 TRIM[5:0], TRIM_
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), simulated by ngspice with the kit's models, and names the run that made it. RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet), simulated by ngspice with the kit's models at the corner of its column. The run is `make test` in a clean clone of the commit that added the ideal bench references (`.ci/run`, `signoff run signoff/kimladder.toml`, 48.6 minutes on 8 cores, verdict SIGNOFF OPEN).
+
+| row | limit | typ_1p20V_27C | slow_1p08V_0C | fast_1p32V_105C |
+|---|---|---|---|---|
+| gain at 10 kHz (function, function_typical) | -0.5 to 0.5 dB | 0.067 dB | 0.033 dB | 0.082 dB |
+| -3 dB frequency | 48.5 to 51.5 kHz | 49.90 kHz | 49.85 kHz | 49.95 kHz |
+| DC gain, +/-0.1 V step | -0.2 to 0.2 dB | 0.069 dB | 0.034 dB | 0.084 dB |
+| DC gain, +/-0.4 V step (own row) | -0.2 to 0.2 dB | 0.054 dB | 0.019 dB | 0.056 dB |
+| attenuation at 200 kHz | at least 44 dB | 48.07 dB | 48.33 dB | 47.85 dB |
+| 1.98 MHz against its 20 kHz alias | at least 10 dB | 14.09 dB | 15.12 dB | 13.08 dB |
+| trim span, smaller of codes +63 and -63 (own row) | at least 12 mV | 15.95 mV | 15.88 mV | 16.02 mV |
+| offset after trim, ten mismatch samples | at most 2.0 mV | 0.11 mV worst of 8 | 0.42 mV worst of 7 | 2.78 mV worst of 7, missed |
+| power | at most 1.6 mW | 0.365 mW | | |
+| phase margin, integrators 1 to 4 | at least 60 deg | | 96.9, 104.2, 100.8, 97.9 deg | |
+| gain margin, integrators 1 to 4 (own rows) | at least 10 dB | | 19.3, 19.1, 19.4, 19.5 dB | |
+| common-mode start-up, worst of three starts | at most 10 us | | 2.25 us | |
+| switch R_on times 1 pF (own row) | at most 15 ns | | 7.74 ns | |
+| phase non-overlap (own row) | at least 2 ns | 3.69 ns | 5.21 ns | 2.90 ns |
+| early-phase lead (own row) | at least 0.3 ns | 1.56 ns | 2.23 ns | 1.24 ns |
+| phase window (own row) | at least 210 ns | 245.3 ns | 243.1 ns | 246.4 ns |
+
+The offset row is missed and stands in `signoff/pending`. At fast_1p32V_105C sample 1 trimmed to 0.1 mV at 27 C and read 2.78 mV at 105 C, so part of the untrimmed offset moves with temperature. Of the thirty trim runs, eight gave no figure. Four stopped on "timestep too small" and four failed the procedure's own check that a read moves less than 2% of an LSB a clock period. The untrimmed offsets of the nine typical samples that ran spread from -9.4 to +10.4 mV, far above the 2 mV sigma of the stretch row. The noise, model agreement, SFDR, logic and flow rows have no bench yet, because the z-domain model and the phase generator in SystemVerilog are not built.
+
+The filter costs 4.2 s of CPU for each simulated microsecond at typical with the filter benches' `trtol=25` (tones at typ_1p20V_27C, 142.2 us in 600 s on one thread, `signoff sim signoff/kimladder.toml tones`), and 2.9 s with the trim reads' `trtol=50` (the same bench in the first whole run). The thirty trim runs take three quarters of the CI time, so CI runs above its 30-minute aim.
 
 ## Set-up
 
@@ -61,4 +84,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
 - The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code.
-- The simulator runs with `method=gear reltol=1e-3 trtol=50 rshunt=1e12` for every bench. A trim read at code 20 agreed with a `reltol=1e-4` run within 54 uV (0.2 LSB), and the tighter setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge.
+- The project's simulator setting is `method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim reads use. The filter decks tighten it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge.
