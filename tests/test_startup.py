@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +5,8 @@ import pytest
 
 from kimladder.startup import measure, names
 from kimladder.waveform import parse_figures
+from post_script import run_post as run_post_script
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9
 STOP = 20e-6
 VCM = 0.6
@@ -79,10 +76,7 @@ def test_clock_that_never_runs_fails():
 # POST SCRIPT
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "kimladder.startup"], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
+    return run_post_script("kimladder.startup", folder)
 
 
 def write_data(path, data, columns):

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +6,8 @@ import pytest
 
 from kimladder.step import measure
 from kimladder.waveform import parse_figures
+from post_script import run_post as run_post_script
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9
 RESET = 5e-6
 PLATEAU = 40e-6
@@ -101,10 +98,7 @@ def test_inverted_output_fails():
 # POST SCRIPT
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "kimladder.step"], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
+    return run_post_script("kimladder.step", folder)
 
 
 def test_post_script_prints_every_figure(tmp_path):

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +6,8 @@ import pytest
 
 from kimladder.tones import measure
 from kimladder.waveform import parse_figures
+from post_script import run_post as run_post_script
 
-ROOT = Path(__file__).resolve().parents[1]
 CLOCK = 2e6
 STOP = 140e-6
 
@@ -113,10 +110,7 @@ def test_missing_source_tone_fails():
 # POST SCRIPT
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", "kimladder.tones"], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
+    return run_post_script("kimladder.tones", folder)
 
 
 def write_data(path, data, names=("time", "track", "out", "src")):

@@ -172,25 +172,20 @@ def test_missing_corner_fails(tmp_path):
     assert "SIGNOFF_TEMP" in result.stderr
 
 
-def test_missing_vector_fails(tmp_path):
-    deck = stub_variant(tmp_path, "boutn outn 0", "boutn outm 0")
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("boutn outn 0", "boutn outm 0", "outn"),
+        ("vsupply supply 0 {vdd}", "vsupply supply 0 {vdd}\nxmissing supply 0 kl_missing", "ngspice failed"),
+        ("slope=0.26m bow=0.5u", "slope=0 bow=0", "less than a quarter"),
+    ],
+    ids=["missing vector", "ngspice error", "trim array that does nothing"],
+)
+def test_broken_deck_fails(tmp_path, old, new, message):
+    deck = stub_variant(tmp_path, old, new)
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode != 0
-    assert "outn" in result.stderr
-
-
-def test_ngspice_error_fails(tmp_path):
-    deck = stub_variant(tmp_path, "vsupply supply 0 {vdd}", "vsupply supply 0 {vdd}\nxmissing supply 0 kl_missing")
-    result = run_trim(tmp_path, deck=deck)
-    assert result.returncode != 0
-    assert "ngspice failed" in result.stderr
-
-
-def test_trim_array_that_does_nothing_fails(tmp_path):
-    deck = stub_variant(tmp_path, "slope=0.26m bow=0.5u", "slope=0 bow=0")
-    result = run_trim(tmp_path, deck=deck)
-    assert result.returncode != 0
-    assert "less than a quarter" in result.stderr
+    assert message in result.stderr
 
 
 def test_ngspice_crash_fails(tmp_path):
