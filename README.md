@@ -38,6 +38,8 @@ Every figure below is from the schematic (no layout exists yet), simulated by ng
 
 The offset row is missed and stands in `signoff/pending`. At fast_1p32V_105C sample 1 trimmed to 0.1 mV at 27 C and read 2.78 mV at 105 C, so part of the untrimmed offset moves with temperature. Of the thirty trim runs, eight gave no figure. Four stopped on "timestep too small" and four failed the procedure's own check that a read moves less than 2% of an LSB a clock period. The untrimmed offsets of the nine typical samples that ran spread from -9.4 to +10.4 mV, far above the 2 mV sigma of the stretch row. The noise, model agreement, SFDR, logic and flow rows have no bench yet, because the z-domain model and the phase generator in SystemVerilog are not built.
 
+Outside CI we ran the benches at the corners that no row asks for. Power reads 0.426 mW at fast_1p32V_105C, start-up settles in 2.25 us at fast_1p32V_105C, and the stability and switch benches pass at all three corners. Power at slow_1p08V_0C and start-up at typ_1p20V_27C stopped on "timestep too small" and gave no figure.
+
 The filter costs 4.2 s of CPU for each simulated microsecond at typical with the filter benches' `trtol=25` (tones at typ_1p20V_27C, 142.2 us in 600 s on one thread, `signoff sim signoff/kimladder.toml tones`), and 2.9 s with the trim reads' `trtol=50` (the same bench in the first whole run). The thirty trim runs take three quarters of the CI time, so CI runs above its 30-minute aim.
 
 ## Set-up
