@@ -20,13 +20,13 @@ xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 * refresh capacitors load the outputs in the holding phase of integrators 1 and 3 and in the
 * integrating phase of integrators 2 and 4.
 .if (share > 0)
-xcmfb outp outn cmfb cm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn cmfb cm vbn vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
 
 * dummy input load on the returned nodes
-xdummy rp rn dop don vbn vbp vbpc vbnc vbn vdd 0 kl_ota
+xdummy rp rn dop don vbp vbp vbpc vbnc vbn vdd 0 kl_ota
 vdop dop cm 0
 vdon don cm 0
 
@@ -45,7 +45,7 @@ vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
 lrp rp sp 1e12
 lrn rn sn 1e12
-ecm csum vbn poly(2) outp 0 outn 0 0 0.5 0.5
+ecm csum vbp poly(2) outp 0 outn 0 0 0.5 0.5
 vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
 
@@ -104,13 +104,13 @@ xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
 * CMFB in refresh (share = 0) or sharing (share = 1)
 .if (share > 0)
-xcmfb outp outn cmfb cm vbn 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn cmfb cm vbn vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn cmfb cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
 
 * dummy input load on the returned nodes
-xdummy rp rn dop don vbn vbp vbpc vbnc vbn vdd 0 kl_ota
+xdummy rp rn dop don vbp vbp vbpc vbnc vbn vdd 0 kl_ota
 vdop dop cm 0
 vdon don cm 0
 
@@ -125,7 +125,7 @@ vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
 lrp rp sp 1e12
 lrn rn sn 1e12
-ecm csum vbn poly(2) outp 0 outn 0 0 0.5 0.5
+ecm csum vbp poly(2) outp 0 outn 0 0 0.5 0.5
 vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
 

@@ -5,20 +5,20 @@ xnin ibias ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xnmr vbpc ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PMOS LINES
-* The resistor puts the top source drains 0.13 V under VDD, which leaves the PMOS cascode room
-* for an output at 0.80 V on a 1.08 V supply.
-xrp vbp vbpc vss rppd w=1u l=50.03u b=0  ; 13 kOhm
+* The resistor puts the top source drains 0.19 V under VDD. That keeps them 20 mV out of
+* triode at 105 C, and still leaves the PMOS cascode room for an output near 0.80 V at 1.08 V.
+xrp vbp vbpc vss rppd w=1u l=75u b=0  ; 19.5 kOhm
 xpcr vbp vbpc psr vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; PMOS cascode unit, 10 uA
 xpsr psr vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; PMOS unit, 10 uA, wide for a low saturation voltage
 
 * NMOS LINES
 * IBIAS mirrored back down through the resistor gives vbnc one cascode Vgs above a folding
-* level near 0.17 V.
+* level near 0.24 V, which keeps the long sinks 60 mV out of triode at 105 C.
 xpsn psn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; PMOS unit
 xpcn vbnc vbpc psn vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; PMOS cascode unit
-xrn vbnc vbn vss rppd w=1u l=61.63u b=0  ; 16 kOhm
-xncr vbn vbnc nsr vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; NMOS cascode unit, 10 uA
-xnsr nsr vbn vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; NMOS unit, 10 uA
+xrn vbnc vbn vss rppd w=1u l=100u b=0  ; 26 kOhm
+xncr vbn vbnc nsr vss sg13_lv_nmos w=36u l=3u ng=4  ; NMOS cascode unit, 10 uA, four bias fingers
+xnsr nsr vbn vss vss sg13_lv_nmos w=36u l=3u ng=4  ; NMOS unit, 10 uA, four 9/3 um fingers like the OTA sinks
 
 * VCMI
 * Half of VCMI comes from 10 uA into the resistor pair and half from the supply divider. The

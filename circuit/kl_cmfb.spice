@@ -1,11 +1,11 @@
-.subckt kl_cmfb outp outn cmfb vcm vbn p1 p1n p2 p2n vdd vss
+.subckt kl_cmfb outp outn cmfb vcm vbp p1 p1n p2 p2n vdd vss
 
 * SENSE CAPACITORS
-xcsp outp cmfb cap_cmim w=11.5u l=11.5u  ; 0.2 pF, twice the gate load of one common-mode sink
+xcsp outp cmfb cap_cmim w=11.5u l=11.5u  ; 0.2 pF, a little above the gate load of one top source
 xcsn outn cmfb cap_cmim w=11.5u l=11.5u
 
 * REFRESH CAPACITORS
-* Charged to vcm - vbn in p1 and put across the sense capacitors in p2. Equal to the sense
+* Charged to vcm - vbp in p1 and put across the sense capacitors in p2. Equal to the sense
 * capacitors, so each clock halves the common-mode error and a start from a rail is within
 * 20 mV after four or five clocks.
 xcrp lp rp cap_cmim w=11.5u l=11.5u
@@ -13,9 +13,9 @@ xcrn ln rn cap_cmim w=11.5u l=11.5u
 
 * REFRESH SWITCHES
 xs1p lp vcm p1 p1n vdd vss kl_switch
-xs2p rp vbn p1 p1n vdd vss kl_switch
+xs2p rp vbp p1 p1n vdd vss kl_switch
 xs1n ln vcm p1 p1n vdd vss kl_switch
-xs2n rn vbn p1 p1n vdd vss kl_switch
+xs2n rn vbp p1 p1n vdd vss kl_switch
 
 * SHARING SWITCHES
 xs3p lp outp p2 p2n vdd vss kl_switch

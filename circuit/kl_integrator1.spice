@@ -6,7 +6,7 @@
 
 * AMPLIFIER
 xota vgp vgn outp outn cmfb vbp vbpc vbnc vbn vdd vss kl_ota
-xcmfb outp outn cmfb vcm vbn p1 p1n p2 p2n vdd vss kl_cmfb
+xcmfb outp outn cmfb vcm vbp p1 p1n p2 p2n vdd vss kl_cmfb
 
 * INTEGRATING CAPACITORS
 * 3.4112 pF, ratios from circuit/kl_ladder.txt
