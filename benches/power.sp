@@ -18,13 +18,82 @@ vsourcen srcn 0 {vcm}
 .save i(vsupply) v(vdd)
 
 * The average runs over 20 whole clock periods, from 10 us, well after the reset release.
+* The same quiet run gives each OTA device's saturation margin, |Vds| less the model's Vdsat,
+* which kimladder.headroom averages over the last 2 us.
 .control
 set num_threads=1
+
+* OTA DEVICES
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  save @n.xdut.xint1.xota.x{$dev}.nsg13_lv_pmos[vds] @n.xdut.xint1.xota.x{$dev}.nsg13_lv_pmos[vdss]
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  save @n.xdut.xint1.xota.x{$dev}.nsg13_lv_nmos[vds] @n.xdut.xint1.xota.x{$dev}.nsg13_lv_nmos[vdss]
+end
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  save @n.xdut.xint2.xota.x{$dev}.nsg13_lv_pmos[vds] @n.xdut.xint2.xota.x{$dev}.nsg13_lv_pmos[vdss]
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  save @n.xdut.xint2.xota.x{$dev}.nsg13_lv_nmos[vds] @n.xdut.xint2.xota.x{$dev}.nsg13_lv_nmos[vdss]
+end
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  save @n.xdut.xint3.xota.x{$dev}.nsg13_lv_pmos[vds] @n.xdut.xint3.xota.x{$dev}.nsg13_lv_pmos[vdss]
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  save @n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vds] @n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vdss]
+end
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  save @n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vds] @n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vdss]
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  save @n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vds] @n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vdss]
+end
+
 tran 5n 20u 0 20n
+
+* POWER
 meas tran supply_current avg i(vsupply) from=10u to=20u > /dev/null
 meas tran supply_voltage avg v(vdd) from=10u to=20u > /dev/null
 let power = -1e3 * supply_current * supply_voltage
 echo "power_mw = $&power"
+
+* SATURATION MARGINS
+set margins = ( )
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  let margin_1_{$dev} = abs({@n.xdut.xint1.xota.x{$dev}.nsg13_lv_pmos[vds]}) - {@n.xdut.xint1.xota.x{$dev}.nsg13_lv_pmos[vdss]}
+  set margins = ( $margins margin_1_{$dev} )
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  let margin_1_{$dev} = abs({@n.xdut.xint1.xota.x{$dev}.nsg13_lv_nmos[vds]}) - {@n.xdut.xint1.xota.x{$dev}.nsg13_lv_nmos[vdss]}
+  set margins = ( $margins margin_1_{$dev} )
+end
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  let margin_2_{$dev} = abs({@n.xdut.xint2.xota.x{$dev}.nsg13_lv_pmos[vds]}) - {@n.xdut.xint2.xota.x{$dev}.nsg13_lv_pmos[vdss]}
+  set margins = ( $margins margin_2_{$dev} )
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  let margin_2_{$dev} = abs({@n.xdut.xint2.xota.x{$dev}.nsg13_lv_nmos[vds]}) - {@n.xdut.xint2.xota.x{$dev}.nsg13_lv_nmos[vdss]}
+  set margins = ( $margins margin_2_{$dev} )
+end
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  let margin_3_{$dev} = abs({@n.xdut.xint3.xota.x{$dev}.nsg13_lv_pmos[vds]}) - {@n.xdut.xint3.xota.x{$dev}.nsg13_lv_pmos[vdss]}
+  set margins = ( $margins margin_3_{$dev} )
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  let margin_3_{$dev} = abs({@n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vds]}) - {@n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vdss]}
+  set margins = ( $margins margin_3_{$dev} )
+end
+foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
+  let margin_4_{$dev} = abs({@n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vds]}) - {@n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vdss]}
+  set margins = ( $margins margin_4_{$dev} )
+end
+foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
+  let margin_4_{$dev} = abs({@n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vds]}) - {@n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vdss]}
+  set margins = ( $margins margin_4_{$dev} )
+end
+set wr_singlescale
+set wr_vecnames
+wrdata headroom.data $margins
 .endc
 
 .end
