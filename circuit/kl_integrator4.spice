@@ -9,9 +9,45 @@ xota vgp vgn outp outn cmfb vbp vbpc vbnc vbn vdd vss kl_ota
 xcmfb outp outn cmfb vcm vbp p1 p1n p2 p2n vdd vss kl_cmfb
 
 * INTEGRATING CAPACITORS
-* 2.6266 pF, ratios from circuit/kl_ladder.txt
-xcip outp vgn cap_cmim w=41.793u l=41.793u
-xcin outn vgp cap_cmim w=41.793u l=41.793u
+* 2.6266 pF, ratios from circuit/kl_ladder.txt. The layout's array is built of 150.02 fF units
+* (9.95 x 9.945 um), so each capacitor is whole units plus two equal smaller ones.
+* 16 units and two of 113.16 fF
+xcip1 outp vgn cap_cmim w=9.95u l=9.945u
+xcip2 outp vgn cap_cmim w=9.95u l=9.945u
+xcip3 outp vgn cap_cmim w=9.95u l=9.945u
+xcip4 outp vgn cap_cmim w=9.95u l=9.945u
+xcip5 outp vgn cap_cmim w=9.95u l=9.945u
+xcip6 outp vgn cap_cmim w=9.95u l=9.945u
+xcip7 outp vgn cap_cmim w=9.95u l=9.945u
+xcip8 outp vgn cap_cmim w=9.95u l=9.945u
+xcip9 outp vgn cap_cmim w=9.95u l=9.945u
+xcip10 outp vgn cap_cmim w=9.95u l=9.945u
+xcip11 outp vgn cap_cmim w=9.95u l=9.945u
+xcip12 outp vgn cap_cmim w=9.95u l=9.945u
+xcip13 outp vgn cap_cmim w=9.95u l=9.945u
+xcip14 outp vgn cap_cmim w=9.95u l=9.945u
+xcip15 outp vgn cap_cmim w=9.95u l=9.945u
+xcip16 outp vgn cap_cmim w=9.95u l=9.945u
+xcip17 outp vgn cap_cmim w=8.63u l=8.635u
+xcip18 outp vgn cap_cmim w=8.63u l=8.635u
+xcin1 outn vgp cap_cmim w=9.95u l=9.945u
+xcin2 outn vgp cap_cmim w=9.95u l=9.945u
+xcin3 outn vgp cap_cmim w=9.95u l=9.945u
+xcin4 outn vgp cap_cmim w=9.95u l=9.945u
+xcin5 outn vgp cap_cmim w=9.95u l=9.945u
+xcin6 outn vgp cap_cmim w=9.95u l=9.945u
+xcin7 outn vgp cap_cmim w=9.95u l=9.945u
+xcin8 outn vgp cap_cmim w=9.95u l=9.945u
+xcin9 outn vgp cap_cmim w=9.95u l=9.945u
+xcin10 outn vgp cap_cmim w=9.95u l=9.945u
+xcin11 outn vgp cap_cmim w=9.95u l=9.945u
+xcin12 outn vgp cap_cmim w=9.95u l=9.945u
+xcin13 outn vgp cap_cmim w=9.95u l=9.945u
+xcin14 outn vgp cap_cmim w=9.95u l=9.945u
+xcin15 outn vgp cap_cmim w=9.95u l=9.945u
+xcin16 outn vgp cap_cmim w=9.95u l=9.945u
+xcin17 outn vgp cap_cmim w=8.63u l=8.635u
+xcin18 outn vgp cap_cmim w=8.63u l=8.635u
 
 * RIGHT PLATES
 * Every branch and the trim array share one right-plate node per side, 1.45 pF
@@ -24,19 +60,37 @@ xsrpn2 rpn vcmi p1e p1en vdd vss kl_switch
 * 0.6620 pF, cross-coupled for a positive coefficient
 xsf3p1 lf3p fromn3 p2 p2n vdd vss kl_switch
 xsf3p2 lf3p vcm p1 p1n vdd vss kl_switch
-xcf3p lf3p rpp cap_cmim w=20.955u l=20.955u
+* 4 units and two of 30.96 fF
+xcf3p1 lf3p rpp cap_cmim w=9.95u l=9.945u
+xcf3p2 lf3p rpp cap_cmim w=9.95u l=9.945u
+xcf3p3 lf3p rpp cap_cmim w=9.95u l=9.945u
+xcf3p4 lf3p rpp cap_cmim w=9.95u l=9.945u
+xcf3p5 lf3p rpp cap_cmim w=4.49u l=4.49u
+xcf3p6 lf3p rpp cap_cmim w=4.49u l=4.49u
 xsf3n1 lf3n fromp3 p2 p2n vdd vss kl_switch
 xsf3n2 lf3n vcm p1 p1n vdd vss kl_switch
-xcf3n lf3n rpn cap_cmim w=20.955u l=20.955u
+xcf3n1 lf3n rpn cap_cmim w=9.95u l=9.945u
+xcf3n2 lf3n rpn cap_cmim w=9.95u l=9.945u
+xcf3n3 lf3n rpn cap_cmim w=9.95u l=9.945u
+xcf3n4 lf3n rpn cap_cmim w=9.95u l=9.945u
+xcf3n5 lf3n rpn cap_cmim w=4.49u l=4.49u
+xcf3n6 lf3n rpn cap_cmim w=4.49u l=4.49u
 
 * LOAD TERMINATION
 * 0.6 pF sampling its own output in the same phase
 xsdap1 ldap outp p2 p2n vdd vss kl_switch
 xsdap2 ldap vcm p1 p1n vdd vss kl_switch
-xcdap ldap rpp cap_cmim w=19.947u l=19.947u
+* 4 units
+xcdap1 ldap rpp cap_cmim w=9.95u l=9.945u
+xcdap2 ldap rpp cap_cmim w=9.95u l=9.945u
+xcdap3 ldap rpp cap_cmim w=9.95u l=9.945u
+xcdap4 ldap rpp cap_cmim w=9.95u l=9.945u
 xsdan1 ldan outn p2 p2n vdd vss kl_switch
 xsdan2 ldan vcm p1 p1n vdd vss kl_switch
-xcdan ldan rpn cap_cmim w=19.947u l=19.947u
+xcdan1 ldan rpn cap_cmim w=9.95u l=9.945u
+xcdan2 ldan rpn cap_cmim w=9.95u l=9.945u
+xcdan3 ldan rpn cap_cmim w=9.95u l=9.945u
+xcdan4 ldan rpn cap_cmim w=9.95u l=9.945u
 
 * OFFSET TRIM
 xtrim rpp rpn vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_sign p1 p1n p2 p2n vcm vdd vss kl_trim
@@ -45,17 +99,5 @@ xtrim rpp rpn vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_sign p1 p1n p
 xsrsp vgp vcmi rst rstn vdd vss kl_switch
 xsrsn vgn vcmi rst rstn vdd vss kl_switch
 xsrso outp outn rst rstn vdd vss kl_switch
-
-* ESTIMATED WIRING
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
-cwire_vgp vgp vss 20f
-cwire_vgn vgn vss 20f
-cwire_rpp rpp vss 30f
-cwire_rpn rpn vss 30f
-cwire_lf3p lf3p vss 10f
-cwire_lf3n lf3n vss 10f
-cwire_ldap ldap vss 10f
-cwire_ldan ldan vss 10f
 
 .ends kl_integrator4

@@ -57,25 +57,133 @@ xsb5n l5n sn trim5 trim5n vdd vss kl_switch
 xsv5n l5n vcm trim5n trim5 vdd vss kl_switch
 
 * BINARY CAPACITORS
-* Squares sized with the edge term, 1.5 fF/um2 plus 40 aF/um: 3, 6, 12, 24, 48 and 96 fF.
-* The 1.86 um2 LSB is above the 1.3 um2 of MIM.f.
-xc0p l0p platep cap_cmim w=1.362u l=1.362u
-xc0n l0n platen cap_cmim w=1.362u l=1.362u
-xc1p l1p platep cap_cmim w=1.947u l=1.947u
-xc1n l1n platen cap_cmim w=1.947u l=1.947u
-xc2p l2p platep cap_cmim w=2.776u l=2.776u
-xc2n l2n platen cap_cmim w=2.776u l=2.776u
-xc3p l3p platep cap_cmim w=3.947u l=3.947u
-xc3n l3n platen cap_cmim w=3.947u l=3.947u
-xc4p l4p platep cap_cmim w=5.604u l=5.604u
-xc4n l4n platen cap_cmim w=5.604u l=5.604u
-xc5p l5p platep cap_cmim w=7.947u l=7.947u
-xc5n l5n platen cap_cmim w=7.947u l=7.947u
-
-* ESTIMATED WIRING
-cwire_sp sp vss 15f
-cwire_sn sn vss 15f
-cwire_ra ra vss 10f
-cwire_rb rb vss 10f
+* Bit k is 2^k units of 3.0 fF (1.32 x 1.405 um, the kit's area and edge terms), in the
+* layout's common-centroid array. The 1.85 um2 unit is above the 1.3 um2 of MIM.f.
+xc0p1 l0p platep cap_cmim w=1.32u l=1.405u
+xc0n1 l0n platen cap_cmim w=1.32u l=1.405u
+xc1p1 l1p platep cap_cmim w=1.32u l=1.405u
+xc1p2 l1p platep cap_cmim w=1.32u l=1.405u
+xc1n1 l1n platen cap_cmim w=1.32u l=1.405u
+xc1n2 l1n platen cap_cmim w=1.32u l=1.405u
+xc2p1 l2p platep cap_cmim w=1.32u l=1.405u
+xc2p2 l2p platep cap_cmim w=1.32u l=1.405u
+xc2p3 l2p platep cap_cmim w=1.32u l=1.405u
+xc2p4 l2p platep cap_cmim w=1.32u l=1.405u
+xc2n1 l2n platen cap_cmim w=1.32u l=1.405u
+xc2n2 l2n platen cap_cmim w=1.32u l=1.405u
+xc2n3 l2n platen cap_cmim w=1.32u l=1.405u
+xc2n4 l2n platen cap_cmim w=1.32u l=1.405u
+xc3p1 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p2 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p3 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p4 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p5 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p6 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p7 l3p platep cap_cmim w=1.32u l=1.405u
+xc3p8 l3p platep cap_cmim w=1.32u l=1.405u
+xc3n1 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n2 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n3 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n4 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n5 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n6 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n7 l3n platen cap_cmim w=1.32u l=1.405u
+xc3n8 l3n platen cap_cmim w=1.32u l=1.405u
+xc4p1 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p2 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p3 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p4 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p5 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p6 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p7 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p8 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p9 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p10 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p11 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p12 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p13 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p14 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p15 l4p platep cap_cmim w=1.32u l=1.405u
+xc4p16 l4p platep cap_cmim w=1.32u l=1.405u
+xc4n1 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n2 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n3 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n4 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n5 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n6 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n7 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n8 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n9 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n10 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n11 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n12 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n13 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n14 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n15 l4n platen cap_cmim w=1.32u l=1.405u
+xc4n16 l4n platen cap_cmim w=1.32u l=1.405u
+xc5p1 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p2 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p3 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p4 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p5 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p6 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p7 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p8 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p9 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p10 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p11 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p12 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p13 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p14 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p15 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p16 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p17 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p18 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p19 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p20 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p21 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p22 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p23 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p24 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p25 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p26 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p27 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p28 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p29 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p30 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p31 l5p platep cap_cmim w=1.32u l=1.405u
+xc5p32 l5p platep cap_cmim w=1.32u l=1.405u
+xc5n1 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n2 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n3 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n4 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n5 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n6 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n7 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n8 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n9 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n10 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n11 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n12 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n13 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n14 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n15 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n16 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n17 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n18 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n19 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n20 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n21 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n22 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n23 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n24 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n25 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n26 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n27 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n28 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n29 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n30 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n31 l5n platen cap_cmim w=1.32u l=1.405u
+xc5n32 l5n platen cap_cmim w=1.32u l=1.405u
 
 .ends kl_trim
