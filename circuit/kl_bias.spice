@@ -13,7 +13,10 @@ xpsr psr vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 
 * NMOS LINES
 * IBIAS mirrored back down through the resistor gives vbnc one cascode Vgs above a folding
-* level near 0.24 V, which keeps the long sinks 60 mV out of triode at 105 C.
+* level near 0.24 V, which keeps the long sinks 60 mV out of triode at 105 C. The 0.26 V drop
+* is more than the replica cascode's Vgs less its Vdsat, so xncr runs in triode and xnsr's
+* drain sits near 0.13 V rather than at the folding level. The sinks then carry up to 8% over
+* their ratio at ff 105 C, which the CMFB absorbs in the top sources.
 xpsn psn vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; PMOS unit
 xpcn vbnc vbpc psn vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; PMOS cascode unit
 xrn vbnc vbn vss rppd w=1u l=100u b=0  ; 26 kOhm

@@ -6,8 +6,8 @@ xcsn outn cmfb cap_cmim w=11.5u l=11.5u
 
 * REFRESH CAPACITORS
 * Charged to vcm - vbp in p1 and put across the sense capacitors in p2. Equal to the sense
-* capacitors, so each clock halves the common-mode error and a start from a rail is within
-* 20 mV after four or five clocks.
+* capacitors, so with the 0.28 pF of top-source gates on cmfb each clock leaves about 0.63 of
+* the common-mode error, and a start from a rail settles within 20 mV in about 2 us.
 xcrp lp rp cap_cmim w=11.5u l=11.5u
 xcrn ln rn cap_cmim w=11.5u l=11.5u
 

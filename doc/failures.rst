@@ -64,3 +64,66 @@ Trimmed offset drifts at the fast corner
 ----------------------------------------
 
 In both whole runs every typical and slow sample that ran trimmed to 0.5 mV or less, but fast_1p32V_105C sample 1, trimmed to 0.1 mV at 27 C and 1.2 V, read 2.78 mV at 105 C and 1.32 V. The untrimmed offsets had a sigma of 8.4 mV at typical in the first run, and part of that offset moves with temperature, so a trim at 27 C does not hold at 105 C. This is not fixed yet and the offset row stands in the pending list.
+
+Offset set by the common-mode sinks
+-----------------------------------
+
+The first OTA carried 21 of its 25 uA of folding current in sinks driven by the CMFB. At a folding level of 0.16 V those sinks ran at a gm/Id of 16 to 18, a gm of 389 uS against the pair's 314 uS, so their 16.8 um2 of area put 1.2 mV of sigma at each OTA input. A 40-seed operating-point run of that OTA with the kit's mismatch models gave 1.91 mV of sigma, and the ladder made about 7 mV of it at the filter input.
+
+We moved the CMFB to the 5 uA top sources, made the sinks fixed 90/3 um devices at vbn, the pair 120/1 um and the boost mirrors 4/4 um. The same 40 seeds then gave 0.53 mV at the OTA, and the offset budget 1.75 mV at the filter input. ``doc/ota.rst`` has the reasoning and the budget.
+
+Sinks in triode at the fast corner
+----------------------------------
+
+At fast_1p32V_105C the old sinks sat at a Vds of 0.155 V against a model Vdsat of 0.175 V, and the boost amplifiers' offsets moved the folding node and so the sink current, in a way that grew with temperature. A trim at 27 C then left 2.8 mV at 105 C. The folding level is now 0.24 V (a 26 kOhm resistor in the bias network in place of 16 kOhm), every OTA device's margin is printed by the power bench, and the offset of the 40 seeds moves by a sigma of 0.035 mV from 27 C to 105 C.
+
+Mirror ratio set by finger width
+--------------------------------
+
+The first redesigned OTA settled with its outputs at the upper rail in an operating point. Its 90/3 um sinks, drawn as eight fingers, carried 18.6 uA where 25 uA was meant, because the kit's PSP models give a narrower finger a threshold higher by about 30 mV. A sink of one 90 um finger carried 39 uA at the same gate voltage. Every mirror now repeats one finger shape per polarity (10/1 um PMOS, 9/3 um NMOS), and an operating-point check gives exact finger-count ratios.
+
+DC gain read high at the ADC instant
+------------------------------------
+
+The step bench read the DC gain 0.8% high at typical, and the error moved with the corner. To separate the terms we ran a shortened copy of the step deck with ``signoff sim`` on the schematic, with plateaus at -0.1 and +0.1 V over 110 us and the prefilter node and the integrator outputs saved. It ran once with the harness source and prefilter, and once at typical with integrator 1 driven directly through 1 ohm. The output was read at several instants around the ADC's sampling instant.
+
+- The switched-RC loss is there. At the end of each sampling phase the prefilter node sat 1.02% below the source at typical, 1.16% at slow_1p08V_0C and 0.89% at fast_1p32V_105C, against the 0.97% by which the input branch is raised.
+- From the prefilter node to the output the ladder gains 0.56 to 0.67%. That is the 0.98% of the capacitor ratios less about 0.35% of OTA gain and settling.
+- The rest is the reading. The ADC instant is taken where track falls through half its swing, and by then the ADC's top-plate gate has opened. Its channel charge depends on the signal level and kicks OUTP and OUTN by a share of the signal that grows with the corner's speed. Integrator 3 samples the output about 7 ns later, when 0.03% of the kick is left, so the filter itself does not see it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loss at the prefilter node
+     - kick at the ADC instant
+     - gain read at the ADC instant
+     - gain read 0.5 ns earlier
+   * - typ_1p20V_27C
+     - 1.02%
+     - 0.80%
+     - +0.036 dB
+     - -0.033 dB
+   * - slow_1p08V_0C
+     - 1.16%
+     - 0.51%
+     - +0.001 dB
+     - -0.043 dB
+   * - fast_1p32V_105C
+     - 0.89%
+     - 0.93%
+     - +0.051 dB
+     - -0.029 dB
+
+The typical run above has the redesigned OTA. With the first OTA the kick was 1.05%, and the direct drive read +0.142 dB at the ADC instant and +0.052 dB before it, so taking the source away only removed the loss. Read before track starts to fall, the output has settled, and any instant in the last 4 ns before the edge gives the same gain within 1e-5. The step bench's own figures are higher by about 0.02 dB, because its -0.1 V plateau follows the -0.4 V one and keeps a little of that step.
+
+This is not fixed yet. The instant is set in ``kimladder/measure.py`` (``ADC_DELAY``), which the tones, step and trim benches share, and by the fixed read times of the trim span deck. Taking it 0.5 ns before the half-swing point, 244.0 ns after CLK rises, moves the DC gain to about -0.04 dB at every corner and the 10 kHz gain by the same amount. The input branch and the ladder synthesis need no change.
+
+Time step too small named a harness pin
+---------------------------------------
+
+The filter benches' stops on "timestep too small" named vcm, rst_n and ibias. ngspice names the first unknown in netlist order that failed its last convergence test, and the pins of the bench harness come first in the netlist, so the name says little about the cause.
+
+With VCM and the trim references behind 200 ohm, the VCM kick deck stopped at slow_1p08V_0C at 3.257 us on rst_n (``signoff sim``, schematic). Its waveforms showed the cause. The first flop of the reset synchroniser had not captured the release at the P2 edge at 2.258 us, 157 ns after RST_N rose and with its D input tied high, so the synchroniser's clock kept running and the run stopped at a later P2 edge. With the ideal references the same deck captured at the first edge. At ``trtol=7`` it captured at the first edge and ran through, and with ``chgtol=1e-16`` added it ran through but captured one edge late, at 182 and 161 s of CPU for the 24 us deck against 123 s with the fix below. The loose time step lets the solver step over the flop's regeneration, and whether a run escapes depends on its step sequence, which any change to the bench moves.
+
+The harness now has two sources that drive nothing and whose corners force 0.1 ns steps over the first two P2 edges after the release. The first flop then captures at 2.259 us and the second at 2.759 us, the synchroniser's clock stops, and the rest of the run keeps ``trtol=25`` and ``reltol=1e-3``. The VCM kick deck then ran at all three corners in 96 to 123 s of CPU for 24 us. The earlier stops listed under "Time step too small at trtol=50" named the same pins and probably have the same cause, but we have not rerun them. The startup bench builds its own fixture and does not have these sources.
