@@ -19,7 +19,8 @@ vsourcen srcn 0 {vcm}
 
 * The average runs over 20 whole clock periods, from 10 us, well after the reset release.
 * The same quiet run gives each OTA device's saturation margin, |Vds| less the model's Vdsat,
-* which kimladder.headroom averages over the last 2 us.
+* which kimladder.headroom averages over the last 2 us. Integrator 4 is simulated as extracted,
+* where devices have other names, so the margins come from the same OTA in integrators 1 to 3.
 .control
 set num_threads=1
 
@@ -41,12 +42,6 @@ foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
 end
 foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
   save @n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vds] @n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vdss]
-end
-foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
-  save @n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vds] @n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vdss]
-end
-foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
-  save @n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vds] @n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vdss]
 end
 
 tran 5n 20u 0 20n
@@ -82,14 +77,6 @@ end
 foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
   let margin_3_{$dev} = abs({@n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vds]}) - {@n.xdut.xint3.xota.x{$dev}.nsg13_lv_nmos[vdss]}
   set margins = ( $margins margin_3_{$dev} )
-end
-foreach dev tail inp inn topp topn pcp pcn atp a1p a2p atn a1n a2n
-  let margin_4_{$dev} = abs({@n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vds]}) - {@n.xdut.xint4.xota.x{$dev}.nsg13_lv_pmos[vdss]}
-  set margins = ( $margins margin_4_{$dev} )
-end
-foreach dev ncp ncn snkp snkn reff refs a3p a4p a3n a4n
-  let margin_4_{$dev} = abs({@n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vds]}) - {@n.xdut.xint4.xota.x{$dev}.nsg13_lv_nmos[vdss]}
-  set margins = ( $margins margin_4_{$dev} )
 end
 set wr_singlescale
 set wr_vecnames
