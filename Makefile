@@ -1,9 +1,9 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_27C
 
-.PHONY: test pytest signoff typical ladder crossings
+.PHONY: test pytest signoff typical ladder crossings layout
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -17,5 +17,14 @@ signoff:
 typical:
 	signoff sim signoff/kimladder.toml tones --corner $(CORNER)
 
+# Integrator 4 as drawn, with its own latch-up and wide-line checks.
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kl_integrator4.py
+
 ladder:
 	python3 circuit/ladder.py > circuit/kl_ladder.txt
+
+# Each block's shortest bench at the crossings that the corners leave out, outside CI. It
+# takes about an hour on two cores and rewrites doc/crossings.rst.
+crossings:
+	python3 -m kimladder.crossings

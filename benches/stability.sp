@@ -1,4 +1,4 @@
-OTA loop gain of each integrator in its integrating and holding phases
+OTA loop gain of each integrator in its integrating and holding phases, differential and common mode
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ vcm cm 0 {vcm}
 * reached through two switches in parallel, and the left plates go to quiet nodes through one
 * switch each. The damping branch samples its own output. Branch switches are kl_switch
 * instances with static gates, so their on-resistance is in the loop.
-.subckt integrating vdd cm ci=1 ci2=0 b1=1 b2=1 damp=0 share=0
+.subckt integrating vdd cm ci=1 ci2=0 b1=1 b2=1 damp=0 share=0 cut=0
 ib vdd bias {ibias}
 xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
 bgnd vgnd 0 v='v(vcmi)'
@@ -20,9 +20,9 @@ xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 * refresh capacitors load the outputs in the holding phase of integrators 1 and 3 and in the
 * integrating phase of integrators 2 and 4.
 .if (share > 0)
-xcmfb outp outn cmfb cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn sense cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn cmfb cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn sense cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
 
 * dummy input load on the returned nodes
@@ -41,13 +41,29 @@ lsp sp ip 1e9
 lsn sn in 1e9
 cip ip acp 1
 cin in acn 1
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac -0.5
+vacp acp 0 dc 0 ac {0.5 * (1 - cut)}
+vacn acn 0 dc 0 ac {-0.5 * (1 - cut)}
 lrp rp sp 1e12
 lrn rn sn 1e12
 ecm csum vbp poly(2) outp 0 outn 0 0 0.5 0.5
 vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
+
+* common-mode loop cut
+* With cut = 1 the OTA's cmfb input is driven through 1 F, and the sense node returns into the
+* cmfb input of a second OTA, so the common-mode loop is open and loaded as when closed. The
+* differential drive is then off. The OTA inputs stay at AC ground, because the tail keeps the
+* input common mode out of the outputs.
+.if (cut > 0)
+ccut cmfb accm 1
+vaccm accm 0 dc 0 ac 1
+lsense sense cmfb 1e12
+xcmdummy vgnd vgnd cdop cdon sense vbp vbpc vbnc vbn vdd 0 kl_ota
+vcdop cdop cm 0
+vcdon cdon cm 0
+.else
+vsense sense cmfb 0
+.endif
 
 * integrating capacitors
 xcip outp rn cap_cmim w={ci*1e-6} l={ci*1e-6}
@@ -96,7 +112,7 @@ cw2n l2n 0 10f
 * The inputs see CI, the OTA and 50 fF of wiring and switch junctions. Each output drives the
 * branches of the neighbours, whose right plates sit on their virtual grounds (held here at
 * VCMI), through one switch on each plate.
-.subckt holding vdd cm ci=1 ci2=0 h1=1 h2=0 share=1
+.subckt holding vdd cm ci=1 ci2=0 h1=1 h2=0 share=1 cut=0
 ib vdd bias {ibias}
 xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
 bgnd vgnd 0 v='v(vcmi)'
@@ -104,9 +120,9 @@ xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
 * CMFB in refresh (share = 0) or sharing (share = 1)
 .if (share > 0)
-xcmfb outp outn cmfb cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn sense cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn cmfb cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn sense cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
 
 * dummy input load on the returned nodes
@@ -121,13 +137,29 @@ lsp sp ip 1e9
 lsn sn in 1e9
 cip ip acp 1
 cin in acn 1
-vacp acp 0 dc 0 ac 0.5
-vacn acn 0 dc 0 ac -0.5
+vacp acp 0 dc 0 ac {0.5 * (1 - cut)}
+vacn acn 0 dc 0 ac {-0.5 * (1 - cut)}
 lrp rp sp 1e12
 lrn rn sn 1e12
 ecm csum vbp poly(2) outp 0 outn 0 0 0.5 0.5
 vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
+
+* common-mode loop cut
+* With cut = 1 the OTA's cmfb input is driven through 1 F, and the sense node returns into the
+* cmfb input of a second OTA, so the common-mode loop is open and loaded as when closed. The
+* differential drive is then off. The OTA inputs stay at AC ground, because the tail keeps the
+* input common mode out of the outputs.
+.if (cut > 0)
+ccut cmfb accm 1
+vaccm accm 0 dc 0 ac 1
+lsense sense cmfb 1e12
+xcmdummy vgnd vgnd cdop cdon sense vbp vbpc vbnc vbn vdd 0 kl_ota
+vcdop cdop cm 0
+vcdon cdon cm 0
+.else
+vsense sense cmfb 0
+.endif
 
 * integrating capacitors
 xcip outp rn cap_cmim w={ci*1e-6} l={ci*1e-6}
@@ -163,18 +195,20 @@ cwrn rn 0 50f
 * LOOPS
 * Capacitor sides in um from circuit/kl_ladder.txt. Integrator 4 carries 0.45 pF of trim array
 * on its virtual ground and the 1 pF ADC sampling capacitor in its holding phase. The two phases
-* are two passes, because eight loops in one operating point do not converge.
+* are two passes, because eight loops in one operating point do not converge. Two more passes
+* cut the common-mode loops instead.
 .param phase=1
+.param cut=0
 .if (phase == 1)
-x1 vdd cm integrating ci=47.635 b1=23.983 b2=19.947 damp=22.739
-x2 vdd cm integrating ci=54.575 ci2=54.575 b1=25.603 b2=19.947 share=1
-x3 vdd cm integrating ci=50.923 ci2=50.923 b1=23.595 b2=19.947
-x4 vdd cm integrating ci=41.793 b1=20.955 b2=17.27 damp=19.947 share=1
+x1 vdd cm integrating ci=47.635 b1=23.983 b2=19.947 damp=22.739 cut={cut}
+x2 vdd cm integrating ci=54.575 ci2=54.575 b1=25.603 b2=19.947 share=1 cut={cut}
+x3 vdd cm integrating ci=50.923 ci2=50.923 b1=23.595 b2=19.947 cut={cut}
+x4 vdd cm integrating ci=41.793 b1=20.955 b2=17.27 damp=19.947 share=1 cut={cut}
 .else
-x1 vdd cm holding ci=47.635 h1=25.603
-x2 vdd cm holding ci=54.575 ci2=54.575 h1=19.947 h2=23.595 share=0
-x3 vdd cm holding ci=50.923 ci2=50.923 h1=19.947 h2=20.955
-x4 vdd cm holding ci=41.793 h1=19.947 h2=25.77 share=0
+x1 vdd cm holding ci=47.635 h1=25.603 cut={cut}
+x2 vdd cm holding ci=54.575 ci2=54.575 h1=19.947 h2=23.595 share=0 cut={cut}
+x3 vdd cm holding ci=50.923 ci2=50.923 h1=19.947 h2=20.955 cut={cut}
+x4 vdd cm holding ci=41.793 h1=19.947 h2=25.77 share=0 cut={cut}
 .endif
 
 .control
@@ -187,17 +221,32 @@ set num_threads=1
 * The gain margin is printed as well, because a peaking boost loop shows there first. The sweep
 * starts at 1 kHz, below the dominant pole of every loop; lower down, gate leakage at the
 * virtual ground takes over from CI in the hot corner and the loop gain no longer means much.
+* Passes 1 and 2 are the differential loops in the integrating and holding phases, passes 3
+* and 4 the common-mode loops in the same phases.
 let failed = 0
-foreach phase 1 2
-  if $phase = 2
+foreach pass 1 2 3 4
+  if $pass = 2
+    alterparam phase=2
+    reset
+  end
+  if $pass = 3
+    alterparam phase=1
+    alterparam cut=1
+    reset
+  end
+  if $pass = 4
     alterparam phase=2
     reset
   end
   setplot new
   ac dec 50 1k 10g
-  set plot_$phase = $curplot
+  set plot_$pass = $curplot
   foreach n 1 2 3 4
-    let t = -(v(x{$n}.rp)-v(x{$n}.rn))/(v(x{$n}.ip)-v(x{$n}.in))
+    if $pass < 3
+      let t = -(v(x{$n}.rp)-v(x{$n}.rn))/(v(x{$n}.ip)-v(x{$n}.in))
+    else
+      let t = -v(x{$n}.sense)/v(x{$n}.cmfb)
+    end
     let mag = db(t)
     let ph = 180/pi*cph(t)
     let f = real(frequency)
@@ -245,7 +294,7 @@ foreach phase 1 2
     let ugf{$n} = ugf
     let dc{$n} = mag[0]
     if ugf <= 0
-      echo "error: loop of integrator $n in pass $phase has no unity-gain crossing"
+      echo "error: loop of integrator $n in pass $pass has no unity-gain crossing"
       let failed = failed + 1
     end
     if phu < -900
@@ -293,6 +342,58 @@ foreach n 1 2 3 4
       echo "gain_margin_{$n}_db = $&gmar"
     else
       echo "note: loop of integrator $n never reaches -180 deg below 10 GHz"
+    end
+  end
+end
+
+* WORSE CMFB STATE
+* Every CMFB shares in P2, so integrators 1 and 3 refresh in their integrating phase (pass 3)
+* and integrators 2 and 4 in their holding phase (pass 4).
+foreach n 1 2 3 4
+  if $n = 1 | $n = 3
+    set refresh_plot = $plot_3
+    set sharing_plot = $plot_4
+  else
+    set refresh_plot = $plot_4
+    set sharing_plot = $plot_3
+  end
+  let pm_r = {$refresh_plot}.pm{$n}
+  let pm_s = {$sharing_plot}.pm{$n}
+  let ugf_r = {$refresh_plot}.ugf{$n}
+  let ugf_s = {$sharing_plot}.ugf{$n}
+  let gm_r = {$refresh_plot}.gm{$n}
+  let gm_s = {$sharing_plot}.gm{$n}
+  let dc_r = {$refresh_plot}.dc{$n}
+  let dc_s = {$sharing_plot}.dc{$n}
+  let pm = pm_r
+  let ugf = ugf_r
+  if pm_s < pm_r
+    let pm = pm_s
+    let ugf = ugf_s
+  end
+  let dc = dc_r
+  if dc_s < dc_r
+    let dc = dc_s
+  end
+  let gmar = gm_r
+  if gm_s < gm_r
+    let gmar = gm_s
+  end
+  let ugf_mhz = ugf/1e6
+  let ugf_r_mhz = ugf_r/1e6
+  let ugf_s_mhz = ugf_s/1e6
+  if failed = 0
+    echo "cm_phase_margin_{$n}_deg = $&pm"
+    echo "cm_phase_margin_{$n}_refresh_deg = $&pm_r"
+    echo "cm_phase_margin_{$n}_sharing_deg = $&pm_s"
+    echo "cm_unity_gain_{$n}_mhz = $&ugf_mhz"
+    echo "cm_unity_gain_{$n}_refresh_mhz = $&ugf_r_mhz"
+    echo "cm_unity_gain_{$n}_sharing_mhz = $&ugf_s_mhz"
+    echo "cm_dc_gain_{$n}_db = $&dc"
+    if gmar < 999
+      echo "cm_gain_margin_{$n}_db = $&gmar"
+    else
+      echo "note: common-mode loop of integrator $n never reaches -180 deg below 10 GHz"
     end
   end
 end

@@ -41,4 +41,13 @@ cwire_fp fp vss 30f
 cwire_fn fn vss 30f
 cwire_vcmi vcmi vss 80f
 
+* REFERENCE DECOUPLING
+* VCM and the trim references arrive through a few hundred ohms from the ADC. 10 pF holds the
+* switching kick on VCM near 1 mV and settles it in a few ns. 1 pF on each trim reference
+* keeps its pin at nanoseconds of time constant.
+xcvcm1 vcm vss cap_cmim w=57.7u l=57.7u  ; 5 pF, below MIM.g
+xcvcm2 vcm vss cap_cmim w=57.7u l=57.7u
+xcvrefp vrefp vss cap_cmim w=25.77u l=25.77u  ; 1 pF
+xcvrefn vrefn vss cap_cmim w=25.77u l=25.77u
+
 .ends kl_filter

@@ -115,15 +115,19 @@ The step bench read the DC gain 0.8% high at typical, and the error moved with t
      - +0.051 dB
      - -0.029 dB
 
-The typical run above has the redesigned OTA. With the first OTA the kick was 1.05%, and the direct drive read +0.142 dB at the ADC instant and +0.052 dB before it, so taking the source away only removed the loss. Read before track starts to fall, the output has settled, and any instant in the last 4 ns before the edge gives the same gain within 1e-5. The step bench's own figures are higher by about 0.02 dB, because its -0.1 V plateau follows the -0.4 V one and keeps a little of that step.
+All three runs above have the redesigned OTA. With the first OTA the kick was 1.05%, and the direct drive read +0.142 dB at the ADC instant and +0.052 dB before it, so taking the source away only removed the loss. Read before track starts to fall, the output has settled, and any instant in the last 4 ns before the edge gives the same gain within 1e-5. The step bench's own figures are higher by about 0.02 dB, because its -0.1 V plateau follows the -0.4 V one and keeps a little of that step.
 
-This is not fixed yet. The instant is set in ``kimladder/measure.py`` (``ADC_DELAY``), which the tones, step and trim benches share, and by the fixed read times of the trim span deck. Taking it 0.5 ns before the half-swing point, 244.0 ns after CLK rises, moves the DC gain to about -0.04 dB at every corner and the 10 kHz gain by the same amount. The input branch and the ladder synthesis need no change.
+On the step bench itself, run with ``signoff sim`` at the three corners after integrator 4 was drawn and with the 200 ohm references, reading 0.5 ns earlier moves the DC gain from +0.081, +0.050 and +0.097 dB to +0.036, +0.021 and +0.046 dB at typical, slow and fast, with integrator 4 extracted. The spread over corners falls from 0.047 to 0.025 dB.
+
+This is not fixed yet. The instant is set in ``kimladder/measure.py`` (``ADC_DELAY``), which the tones, step and trim benches share, and by the fixed read times of the trim span deck. Taking it 0.5 ns before the half-swing point, 244.0 ns after CLK rises, moves the 10 kHz gain of the tones bench as well. The input branch and the ladder synthesis need no change.
 
 Time step too small named a harness pin
 ---------------------------------------
 
 The filter benches' stops on "timestep too small" named vcm, rst_n and ibias. ngspice names the first unknown in netlist order that failed its last convergence test, and the pins of the bench harness come first in the netlist, so the name says little about the cause.
 
-With VCM and the trim references behind 200 ohm, the VCM kick deck stopped at slow_1p08V_0C at 3.257 us on rst_n (``signoff sim``, schematic). Its waveforms showed the cause. The first flop of the reset synchroniser had not captured the release at the P2 edge at 2.258 us, 157 ns after RST_N rose and with its D input tied high, so the synchroniser's clock kept running and the run stopped at a later P2 edge. With the ideal references the same deck captured at the first edge. At ``trtol=7`` it captured at the first edge and ran through, and with ``chgtol=1e-16`` added it ran through but captured one edge late, at 182 and 161 s of CPU for the 24 us deck against 123 s with the fix below. The loose time step lets the solver step over the flop's regeneration, and whether a run escapes depends on its step sequence, which any change to the bench moves.
+With VCM and the trim references behind 200 ohm, the VCM kick deck stopped at slow_1p08V_0C at 3.257 us on rst_n (``signoff sim``, schematic, before the harness held the step over the phase edges). Its waveforms showed the cause. The first flop of the reset synchroniser had not captured the release at the P2 edge at 2.258 us, 157 ns after RST_N rose and with its D input tied high, so the synchroniser's clock kept running and the run stopped at a later P2 edge. With the ideal references the same deck captured at the first edge. The loose time step lets the solver step over the flop's regeneration, and whether a run escapes depends on its step sequence, which any change to the bench moves. The series resistance on VCM only moved the step sequence.
 
-The harness now has two sources that drive nothing and whose corners force 0.1 ns steps over the first two P2 edges after the release. The first flop then captures at 2.259 us and the second at 2.759 us, the synchroniser's clock stops, and the rest of the run keeps ``trtol=25`` and ``reltol=1e-3``. The VCM kick deck then ran at all three corners in 96 to 123 s of CPU for 24 us. The earlier stops listed under "Time step too small at trtol=50" named the same pins and probably have the same cause, but we have not rerun them. The startup bench builds its own fixture and does not have these sources.
+Tighter settings hid it at a cost. At ``trtol=7`` the deck captured at the first edge and ran through in 182 s of CPU for 24 us, and with ``chgtol=1e-16`` it ran through in 161 s but captured one edge late. Forcing 0.1 ns steps over the two capture edges alone, with ``trtol=25`` and ``reltol=1e-3`` kept, captured at 2.259 and 2.759 us and took 123 s.
+
+The harness now steps RST_N in ten pieces and holds the step at 0.2 ns over every phase edge until the synchroniser has captured, about 2.76 us in. With that harness and the 200 ohm references the VCM kick deck ran at all three corners, with integrator 4 extracted. The earlier stops listed under "Time step too small at trtol=50" named the same pins and probably have the same cause, but we have not rerun them. The startup bench builds its own fixture and does not have the held steps.
