@@ -1,36 +1,67 @@
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
 vground vss 0 0
-* VCM and the trim references come from the ADC's buffer and the die's reference, held at the
-* pins. A series resistance here made step and trim runs stop on "timestep too small" at node
-* vcm under the loose time step, so they are ideal sources at the pins.
-vcommon vcm 0 {vcm}
-vrefpos vrefp 0 {vcm + vref/2}
-vrefneg vrefn 0 {vcm - vref/2}
+* VCM and the trim references come from the ADC's buffers, which we take as 200 ohm each with
+* their route. The macro decouples them at its pins.
+vcommon vcm_source 0 {vcm}
+rcommon vcm_source vcm 200
+vrefpos vrefp_source 0 {vcm + vref/2}
+rrefpos vrefp_source vrefp 200
+vrefneg vrefn_source 0 {vcm - vref/2}
+rrefneg vrefn_source vrefn 200
 ibias_src vdd ibias {ibias}
 
 * CLOCK AND RESET
-* 2 MHz with 1 ns edges. RST_N is released 2 us in, between clock edges.
+* 2 MHz with 1 ns edges. RST_N is released 2.1 us in, between clock edges.
 vclock clk_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclock clk_src clk 100
-vreset rst_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
-rreset rst_src rst_n 100
-* The pins carry their pad and route capacitance. Without it the 100 ohm source leaves rst_n
-* with picoseconds of time constant, and one mismatch sample stopped on "timestep too small".
 cpin_clk clk 0 100f
+
+* The master latch of the first synchroniser flop flips while RST_N rises, within about 0.1 ns.
+* RST_N therefore rises in ten straight pieces and holds in ten more, and each corner is a
+* breakpoint that keeps the solver's step at 0.1 ns until the flip is over. Over a single 1 ns
+* ramp a slow_1p08V_0C sample failed every step from 2.1003 us and stopped on "timestep too
+* small" at ibias. ngspice names the first unknown of the netlist that has not converged, and
+* the harness pins come first, so the name does not point at the cause.
+vreset rst_src 0 pwl(0 0 2.1u 0
++ 2.1001u {0.1 * vdd} 2.1002u {0.2 * vdd} 2.1003u {0.3 * vdd} 2.1004u {0.4 * vdd} 2.1005u {0.5 * vdd}
++ 2.1006u {0.6 * vdd} 2.1007u {0.7 * vdd} 2.1008u {0.8 * vdd} 2.1009u {0.9 * vdd} 2.101u {vdd}
++ 2.1011u {vdd} 2.1012u {vdd} 2.1013u {vdd} 2.1014u {vdd} 2.1015u {vdd}
++ 2.1016u {vdd} 2.1017u {vdd} 2.1018u {vdd} 2.1019u {vdd} 2.102u {vdd})
+rreset rst_src rst_n 100
 cpin_rst rst_n 0 100f
 
+* The synchroniser flops are clocked by P2 until the release has passed both, about 2.76 us in,
+* and are static after that. Each flip takes tens of picoseconds, and the solver reached the P2
+* edges with steps near 1 ns. In a slow_1p08V_0C sample the iteration failed there 0.26 us in,
+* every smaller step failed too, and the run stopped on "timestep too small" at rst_n. These
+* sources drive nothing, and their corners hold the step at 0.2 ns over each P2 edge up to
+* 2.76 us, from 1 to 6.6 ns after CLK rises and from 1 to 13 ns after it falls.
+vguard0 guard0 0 pulse(0 1 1n 0.2n 0.2n 0.2n 0.8n 7)
+vguard1 guard1 0 pulse(0 1 251n 0.2n 0.2n 0.2n 0.8n 15)
+vguard2 guard2 0 pulse(0 1 501n 0.2n 0.2n 0.2n 0.8n 7)
+vguard3 guard3 0 pulse(0 1 751n 0.2n 0.2n 0.2n 0.8n 15)
+vguard4 guard4 0 pulse(0 1 1001n 0.2n 0.2n 0.2n 0.8n 7)
+vguard5 guard5 0 pulse(0 1 1251n 0.2n 0.2n 0.2n 0.8n 15)
+vguard6 guard6 0 pulse(0 1 1501n 0.2n 0.2n 0.2n 0.8n 7)
+vguard7 guard7 0 pulse(0 1 1751n 0.2n 0.2n 0.2n 0.8n 15)
+vguard8 guard8 0 pulse(0 1 2001n 0.2n 0.2n 0.2n 0.8n 7)
+vguard9 guard9 0 pulse(0 1 2251n 0.2n 0.2n 0.2n 0.8n 15)
+vguard10 guard10 0 pulse(0 1 2501n 0.2n 0.2n 0.2n 0.8n 7)
+vguard11 guard11 0 pulse(0 1 2751n 0.2n 0.2n 0.2n 0.8n 15)
+
 * TRIM PINS
-* trim_code runs from -63 to 63, and a negative code sets TRIM_SIGN.
+* trim_code runs from -63 to 63, and a negative code sets TRIM_SIGN. The pins are PWL sources so
+* that the trim procedure can rewrite their levels within a transient.
 .param trim_code = 0
 .param trim_magnitude = {abs(trim_code)}
-vtrim0 trim0 0 {vdd * (floor(trim_magnitude / 1) - 2 * floor(trim_magnitude / 2))}
-vtrim1 trim1 0 {vdd * (floor(trim_magnitude / 2) - 2 * floor(trim_magnitude / 4))}
-vtrim2 trim2 0 {vdd * (floor(trim_magnitude / 4) - 2 * floor(trim_magnitude / 8))}
-vtrim3 trim3 0 {vdd * (floor(trim_magnitude / 8) - 2 * floor(trim_magnitude / 16))}
-vtrim4 trim4 0 {vdd * (floor(trim_magnitude / 16) - 2 * floor(trim_magnitude / 32))}
-vtrim5 trim5 0 {vdd * (floor(trim_magnitude / 32) - 2 * floor(trim_magnitude / 64))}
-vtrimsign trim_sign 0 {vdd * (trim_code < 0)}
+vtrim0 trim0 0 pwl(0 {vdd * (floor(trim_magnitude / 1) - 2 * floor(trim_magnitude / 2))})
+vtrim1 trim1 0 pwl(0 {vdd * (floor(trim_magnitude / 2) - 2 * floor(trim_magnitude / 4))})
+vtrim2 trim2 0 pwl(0 {vdd * (floor(trim_magnitude / 4) - 2 * floor(trim_magnitude / 8))})
+vtrim3 trim3 0 pwl(0 {vdd * (floor(trim_magnitude / 8) - 2 * floor(trim_magnitude / 16))})
+vtrim4 trim4 0 pwl(0 {vdd * (floor(trim_magnitude / 16) - 2 * floor(trim_magnitude / 32))})
+vtrim5 trim5 0 pwl(0 {vdd * (floor(trim_magnitude / 32) - 2 * floor(trim_magnitude / 64))})
+vtrimsign trim_sign 0 pwl(0 {vdd * (trim_code < 0)})
 
 * SOURCE RESISTANCE
 * The deck drives srcp and srcn.

@@ -65,10 +65,95 @@ The plan of kimladder was reviewed before design work, by reading and arithmetic
    * - C2
      - A routed phase generator could lose its delay cells or skew its early phases, and no row measures the gap at the switch gates.
      - high
-     - The delay cells are marked as never to be removed in ``kl_phases``, and the phase bench measures the gap, the early lead and the window at the outputs.
+     - The gaps and early leads of ``kl_phases`` are RC delays of kit resistors and MIM capacitors between gates, not delay cells, and the phase bench measures the gap, the early lead and the window at the loaded outputs. A routed generator must reproduce them.
      - rows ``phase_nonoverlap``, ``phase_early_lead`` and ``phase_window`` on the hand-written generator. The routed generator is not built yet and stands in the pending list.
    * - C3
      - The offset row sees only the residual of ten seeds, so a span of 7.9 mV could pass it.
      - high
      - The trim bench measures the output shift at codes +63 and -63 against code 0.
      - row ``trim_span``
+
+Review of the first circuit
+---------------------------
+
+The first landing was read by one reviewer with its netlists, benches and a clean-clone CI run. The findings R10 to R16 and what covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The OTA's common-mode sinks had more gm than the input pair, so their threshold mismatch reached the input 1.24 times over. The OTA sigma was about 2 mV and the filter input about 7 mV, beyond the trim span at 3 sigma.
+     - high
+     - The CMFB acts on the 5 uA top sources, and the sinks are fixed 90/3 um devices. The pair is 120/1 um and the boost mirrors 4/4 um. The offset budget gives 0.51 mV at the OTA and 1.75 mV at the input at all three corners. The architecture's rule that no source reaches the input with more than a third of the pair's share is not met, because the sinks still give 0.27 mV against the pair's 0.20 mV (``doc/ota.rst``).
+     - ``offset_budget`` bench and row, ``offset_trimmed``, stretch row ``offset_sigma_untrimmed``
+   * - R11
+     - At ff, 1.32 V and 105 C the sinks were in triode, and a die trimmed at 27 C read 2.78 mV at 105 C.
+     - high
+     - The folding level is 0.24 V and every OTA device's margin is printed. Forty seeds of the OTA alone moved by a sigma of 0.035 mV from 27 C to 105 C.
+     - row ``ota_saturation_margin`` at every corner, ``offset_trimmed`` at fast_1p32V_105C
+   * - R12
+     - Eight of thirty trim runs gave no figure, on "timestep too small" or an unsettled read near codes -42 and -59.
+     - high
+     - One transient at 27 C and 1.2 V in which only the trim pins change, reads that wait by the size of the code change and extend while the slowest pole pair still rings, and a second transient at the corner. The reset release and the synchroniser's clock edges are held to short time steps in the bench, which was the cause of "timestep too small" at the harness pins.
+     - ``offset_trimmed`` with ten samples at three corners, ``tests/test_trim.py``
+   * - R13
+     - VCM, VREFP and VREFN were ideal sources at the pins.
+     - medium
+     - They are driven through 200 ohm each, and the macro carries 10 pF on VCM and 1 pF on each reference. The kick on VCM peaks near 1.5 mV and leaves under 10 uV at the ADC's sampling instant.
+     - ``vcm_kick`` bench, row ``vcm_residue``
+   * - R14
+     - No bench showed the common-mode loop's stability.
+     - medium
+     - The stability bench cuts the common-mode loop of each integrator in both CMFB states. The margins are 94 to 98 degrees at slow_1p08V_0C.
+     - rows ``cm_phase_margin_integrator1`` to ``4``
+   * - R15
+     - The DC gain read 0.8% high at typical.
+     - low
+     - The switched-RC loss is there. The rest is the bench's reading instant, at which the ADC's top-plate gate has already kicked the output by 0.5 to 0.9%. Read 0.5 ns earlier the gain is -0.03 to -0.04 dB. The filter itself does not see the kick, since integrator 3 samples after it has gone. We record it and keep the reading instant (``doc/failures.rst``).
+     - an isolating step run outside CI, row ``dc_gain``
+   * - R16
+     - The C2 entry claimed delay cells that the RC-gap generator no longer has.
+     - low
+     - The entry is corrected.
+     - this table
+
+Review of the new OTA
+---------------------
+
+The change of the CMFB from the sinks to the top sources was read by one fresh reviewer with the plan in ``doc/ota.rst`` and the netlists, with short operating-point and AC runs of the OTA. No high-severity fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - At 1.08 V the four saturation voltages and the 0.40 to 0.80 V swing do not fit. The PMOS cascode leaves saturation by 27 mV at slow_1p08V_0C and 59 mV at ss, 1.08 V and 105 C with an output at 0.80 V.
+     - medium
+     - Accepted and written down. The gain at the swing ends is held instead, 74.9 dB at slow_1p08V_0C and 67.3 dB at ss, 1.08 V and 105 C.
+     - ``ota_swing`` bench, row ``ota_gain_full_scale``
+   * - O2
+     - The sinks' share breaks the budget rule of a third of the pair's share, and the OTA sigma with every mismatch term is 0.57 mV at the fast corner, near 2 mV at the input.
+     - medium
+     - Not fixed. Offset cancellation in integrator 1, which carries the x2.6 factor, would bring the input near 1.3 mV and is the next step if the stretch row misses.
+     - ``offset_budget`` at every corner, stretch row ``offset_sigma_untrimmed``
+   * - O3
+     - The output common mode follows VDD above the refresh corner, 0.99 V/V at 1 MHz, where the first circuit gave about 0.02.
+     - low to medium
+     - Recorded in ``doc/ota.rst``. No row bounds it yet.
+     - listed in ``signoff/pending``
+   * - O4
+     - The bias network's replica cascode runs in triode, so the sinks carry up to 8% over their ratio at ff, 1.32 V and 105 C and the top sources carry 4.6 to 6.1 uA.
+     - low
+     - Recorded in ``kl_bias``. It is the likely cause of the common-mode miss at the crossings.
+     - ``make crossings``, listed in ``signoff/pending``

@@ -6,26 +6,56 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from kimladder.measure import adc_instants, sample_at
 from kimladder.waveform import format_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# TRIM ARRAY
 CODE_LIMIT = 63
 NOMINAL_LSB = 0.253e-3  # input-referred, read at code 8 at typical on the schematic
-PROBE_MINIMUM = 8
-SETTLE_LIMIT = 0.02 * NOMINAL_LSB
 DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0
 TRIM_VDD = 1.2
+
+# READ SCHEDULE
+# A read waits at least AFTER_RESET from the release of RST_N, or AFTER_CHANGE from a code change,
+# and longer while the ringing of the slowest Butterworth pole pair could still move the output by
+# more than SETTLE_TARGET from one clock period to the next.
+RELEASE = 2.1e-6  # RST_N rises this far into every transient of the harness
+AFTER_RESET = 40e-6
+AFTER_CHANGE = 35e-6
+SETTLE_LIMIT = 0.02 * NOMINAL_LSB
+SETTLE_TARGET = 0.5 * SETTLE_LIMIT
+RING_DECAY = 8.3e-6  # 1 / (2 pi 50 kHz cos 67.5 deg)
+RING_PERIOD = 21.7e-6  # 1 / (50 kHz sin 67.5 deg)
+RING_GAIN = 0.173  # ring envelope per clock period at a code change, over the output step
+EXTENSIONS = 4
+CLOCK_PERIOD = 500e-9
+
+# TRIM PINS
+# ngspice sets a breakpoint at a PWL corner only when it lands on the corner before it, so a corner
+# written by alter in the middle of a run is stepped over. Every transient therefore starts with
+# its change slots already in the pin waveforms, and a code change only rewrites their levels.
+PINS = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4", "vtrim5", "vtrimsign")
+SLOT_PERIOD = 1e-6
+SLOT_PHASE = 100e-9  # mid P1, while the trim array's right plates sit on VCMI
+SLOT_FIRST = 42
+PIN_EDGE = 2e-9
 TRAN_STEP = "5n"
-TRAN_STOP = 56e-6
+TRAN_END = 260e-6
+RECORD = "trim_record.data"
+VECTORS = ("v(track)", "v(outp)", "v(outn)")
 TITLE = "kimladder trim session"
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 NODE_ROW = re.compile(r"^\s*\S+\s+[-+]?[\d.]+(?:[eE][-+]?\d+)?\s*$")  # initial solution table
+# The first stop after an operating point that needed gmin stepping repeats that point's "Too many
+# iterations without convergence", so of the messages with "too many" only alter's counts.
 FAILURE = re.compile(
-    r"error|abort|too small|no such|not available|not found|fatal|cannot|can't|unknown",
+    r"error|abort|too small|too many args|no such|not available|not found|fatal|cannot|can't|unknown",
     re.IGNORECASE,
 )
 
@@ -33,6 +63,94 @@ FAILURE = re.compile(
 class TrimError(RuntimeError):
     pass
 
+
+# SCHEDULE
+
+def planned_wait(step_codes, minimum=AFTER_CHANGE):
+    """Time from a code change to its read, from the size of the change."""
+    ring = RING_GAIN * abs(step_codes) * NOMINAL_LSB * DC_GAIN
+    if ring <= SETTLE_TARGET:
+        return minimum
+    return max(minimum, RING_DECAY * math.log(ring / SETTLE_TARGET))
+
+
+def ring_envelope(instants, samples):
+    """Largest output step per clock period that the ringing can still make at the last instant.
+
+    Each step over the last ringing period is carried forward to the last instant at the ring's
+    decay rate, so that a ring caught near its turning point is not taken for a settled output.
+    """
+    instants = np.asarray(instants, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if instants.ndim != 1 or samples.shape != instants.shape:
+        raise ValueError(f"instants and samples differ in shape: {instants.shape} and {samples.shape}")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(samples))):
+        raise ValueError("non-finite instant or sample")
+    if instants.size < 2 or np.any(np.diff(instants) <= 0):
+        raise ValueError("at least two instants in increasing order are needed")
+    if instants[-1] - instants[0] < RING_PERIOD:
+        raise ValueError(
+            f"{(instants[-1] - instants[0]) * 1e6:.3g} us of samples, one ringing period of "
+            f"{RING_PERIOD * 1e6:.3g} us needed"
+        )
+    steps = np.abs(np.diff(samples))
+    ages = instants[-1] - instants[1:]
+    window = ages < RING_PERIOD
+    return float(np.max(steps[window] * np.exp(-ages[window] / RING_DECAY)))
+
+
+def extension(envelope):
+    """Further wait, in whole clock periods, until the envelope falls to SETTLE_TARGET."""
+    if not envelope > SETTLE_TARGET:
+        return 0.0
+    periods = math.ceil(RING_DECAY * math.log(envelope / SETTLE_TARGET) / CLOCK_PERIOD - 1e-9)
+    return max(1, periods) * CLOCK_PERIOD
+
+
+def slot_after(time):
+    """First change slot after the given time."""
+    index = max(SLOT_FIRST, math.floor((time - SLOT_PHASE) / SLOT_PERIOD) + 1)
+    slot = index * SLOT_PERIOD + SLOT_PHASE
+    if slot + PIN_EDGE >= TRAN_END:
+        raise TrimError(f"no change slot left after {time * 1e6:.4g} us")
+    return slot
+
+
+def pin_levels(code, vdd):
+    """Levels of TRIM[5:0] and TRIM_SIGN for a code from -63 to 63."""
+    if not -CODE_LIMIT <= code <= CODE_LIMIT or code != int(code):
+        raise ValueError(f"code {code} is outside -{CODE_LIMIT} to {CODE_LIMIT}")
+    magnitude = abs(int(code))
+    return [vdd * ((magnitude >> bit) & 1) for bit in range(6)] + [vdd * (code < 0)]
+
+
+def pin_waveforms(changes, vdd, slots=True):
+    """PWL corners of each trim pin for a list of (slot, code), the first at time 0."""
+    if not changes or changes[0][0] != 0.0:
+        raise ValueError("the first code must start at time 0")
+    levels = [pin_levels(code, vdd) for _, code in changes]
+    waveforms = [[0.0, level] for level in levels[0]]
+    if not slots:
+        if len(changes) > 1:
+            raise ValueError("code changes need the change slots")
+        return waveforms
+
+    current = 0
+    index = SLOT_FIRST
+    while (slot := index * SLOT_PERIOD + SLOT_PHASE) + PIN_EDGE < TRAN_END:
+        following = current
+        if current + 1 < len(changes) and math.isclose(changes[current + 1][0], slot, rel_tol=0, abs_tol=1e-12):
+            following = current + 1
+        for pin, waveform in enumerate(waveforms):
+            waveform += [slot, levels[current][pin], slot + PIN_EDGE, levels[following][pin]]
+        current = following
+        index += 1
+    if current != len(changes) - 1:
+        raise ValueError(f"the change at {changes[current + 1][0] * 1e6:.6g} us is not on a change slot")
+    return waveforms
+
+
+# SESSION
 
 class Session:
     """One ngspice process in pipe mode that runs every read of a trim.
@@ -46,8 +164,13 @@ class Session:
     def __init__(self, netlist, workdir):
         self.workdir = Path(workdir)
         self.simulated = 0.0
-        self.reads = 0
+        self.settle = 0.0
         self.count = 0
+        self.running = False
+        self.end = 0.0
+        self.changes = []
+        self.slots = True
+        self.vdd = None
         self.log = open(self.workdir / "trim_session.log", "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p"],
@@ -73,14 +196,14 @@ class Session:
             self.process.stdin.write(f"{text}\necho {marker}\n")
             self.process.stdin.flush()
         except OSError:
-            raise TrimError(f"ngspice is gone before '{text}' (exit code {self.process.poll()})") from None
+            raise TrimError(f"ngspice is gone before '{text[:60]}' (exit code {self.process.poll()})") from None
 
         output = []
         while True:
             line = self.process.stdout.readline()
             if not line:
                 code = self.process.wait()
-                raise TrimError(f"ngspice ended during '{text}' (exit code {code})")
+                raise TrimError(f"ngspice ended during '{text[:60]}' (exit code {code})")
             self.log.write(line)
             line = line.rstrip("\n")
             if line.strip() == marker:
@@ -92,42 +215,82 @@ class Session:
             if PROMPT.match(line) or NODE_ROW.match(line):
                 continue
             if FAILURE.search(line):
-                raise TrimError(f"ngspice failed on '{text}': {line.strip()}")
+                raise TrimError(f"ngspice failed on '{text[:60]}': {line.strip()}")
         return output
 
-    def read(self, code, temperature, vdd):
-        """Settled differential output at one trim code, temperature and supply."""
-        self.reads += 1
-        file_name = f"trim_read_{self.reads}.data"
-        (self.workdir / file_name).unlink(missing_ok=True)
-
-        # Temperature goes after the reset, since a reset brings back the header's .temp.
-        self.command(f"alterparam trim_code={code}")
+    def start(self, temperature, vdd, code, changes=True):
+        """A new transient from reset at the given conditions and code."""
+        self.finish()
+        self.command("delete all")
         self.command(f"alterparam vdd={vdd:.12g}")
         self.command("reset")
+        # Temperature goes after the reset, since a reset brings back the header's .temp.
         self.command(f"option temp={temperature:.12g}")
-        self.command(f"tran {TRAN_STEP} {TRAN_STOP:.12g}")
-        self.command("let track = v(track)")
-        self.command("let out = v(outp) - v(outn)")
-        self.command(f"wrdata {file_name} track out")
-        self.command("destroy all")
+        self.vdd = vdd
+        self.slots = changes
+        self.changes = [(0.0, code)]
+        self.write_pins()
 
-        data = read_wrdata(self.workdir / file_name, ("time", "track", "out"))
-        time = data["time"]
-        if time[-1] < TRAN_STOP * (1 - 1e-9):
-            raise TrimError(f"transient at code {code} stopped at {time[-1] * 1e6:.4g} us")
-        self.simulated += time[-1]
+    def write_pins(self):
+        for pin, waveform in zip(PINS, pin_waveforms(self.changes, self.vdd, self.slots)):
+            self.command(f"alter @{pin}[pwl] = [ {' '.join(f'{value:.12g}' for value in waveform)} ]")
 
-        instants = adc_instants(time, data["track"])
-        if instants.size < 2:
-            raise TrimError(f"fewer than two ADC instants in the read at code {code}")
-        last, final = sample_at(time, data["out"], instants[-2:])
-        if abs(final - last) > SETTLE_LIMIT * DC_GAIN:
+    def change(self, code):
+        """Write a new code at the next change slot, and return the slot."""
+        if not self.running:
+            raise TrimError("a code change needs a running transient")
+        slot = slot_after(self.end)
+        self.changes.append((slot, code))
+        self.write_pins()
+        return slot
+
+    def run_to(self, time):
+        if time >= TRAN_END:
+            raise TrimError(f"a read at {time * 1e6:.4g} us is beyond the {TRAN_END * 1e6:.4g} us transient")
+        self.command("delete all")
+        self.command(f"stop when time > {time:.12g}")
+        self.command("resume" if self.running else f"tran {TRAN_STEP} {TRAN_END:.12g}")
+        self.running = True
+
+        (self.workdir / RECORD).unlink(missing_ok=True)
+        self.command(f"wrdata {RECORD} {' '.join(VECTORS)}")
+        data = read_wrdata(self.workdir / RECORD, ("time", *VECTORS))
+        self.end = data["time"][-1]
+        if self.end < time:
+            raise TrimError(f"transient stopped at {self.end * 1e6:.4g} us, before {time * 1e6:.4g} us")
+        return data
+
+    def read(self, after, wait):
+        """Settled differential output, read at least `wait` after the change or release at `after`."""
+        target = after + wait
+        for extended in range(EXTENSIONS + 1):
+            data = self.run_to(target)
+            instants = adc_instants(data["time"], data["v(track)"])
+            instants = instants[instants > after]
+            if instants.size < 2:
+                raise TrimError(f"fewer than two ADC instants after {after * 1e6:.4g} us")
+            samples = sample_at(data["time"], data["v(outp)"] - data["v(outn)"], instants)
+            envelope = ring_envelope(instants, samples)
+            if envelope <= SETTLE_TARGET * DC_GAIN or extended == EXTENSIONS:
+                break
+            # A quarter period keeps the stop clear of the falling track edge of the new read.
+            target = instants[-1] + extension(envelope / DC_GAIN) + 0.25 * CLOCK_PERIOD
+
+        last, final = samples[-2:]
+        moved = final - last
+        self.settle = max(self.settle, abs(moved))
+        if abs(moved) > SETTLE_LIMIT * DC_GAIN:
             raise TrimError(
-                f"read at code {code}, {temperature:g} C, {vdd:g} V has not settled: "
-                f"the output moved {(final - last) * 1e6:.2f} uV over its last clock period"
+                f"read at {instants[-1] * 1e6:.4g} us has not settled: "
+                f"the output moved {moved * 1e6:.2f} uV over its last clock period"
             )
         return 0.5 * (last + final)
+
+    def finish(self):
+        if self.running:
+            self.simulated += self.end
+            self.running = False
+            self.command("destroy all")
 
     def close(self):
         if self.process.poll() is None:
@@ -144,6 +307,8 @@ class Session:
         self.log.close()
 
 
+# PROCEDURE
+
 def nearest_code(value):
     code = int(math.copysign(math.floor(abs(value) + 0.5), value))
     return max(-CODE_LIMIT, min(CODE_LIMIT, code))
@@ -154,22 +319,21 @@ def same_conditions(temperature, vdd):
 
 
 def trim(session, temperature, vdd):
-    """Trim at 27 C and 1.2 V, then read the trimmed output at the corner."""
-
-    def read(code):
-        return session.read(code, TRIM_TEMPERATURE, TRIM_VDD)
+    """Trim at 27 C and 1.2 V in one transient, then read the trimmed output at the corner."""
 
     # UNTRIMMED READ
-    untrimmed = read(0)
+    session.start(TRIM_TEMPERATURE, TRIM_VDD, 0)
+    untrimmed = session.read(RELEASE, AFTER_RESET)
 
     # PROBE AT THE NOMINAL ESTIMATE
     # The probe code is where the nominal LSB puts the trimmed output, so it usually serves as
-    # the verify read too. It stays at least PROBE_MINIMUM codes from zero, so that the read
-    # noise of a few microvolts moves the measured LSB by well under 1%.
+    # the verify read too. A small probe measures the LSB coarsely, but the code that it sets is
+    # small too, so the error stays within a code. An offset under half an LSB is probed one
+    # code toward its trim.
     estimate = nearest_code(-untrimmed / (NOMINAL_LSB * DC_GAIN))
-    if abs(estimate) < PROBE_MINIMUM:
-        estimate = PROBE_MINIMUM if untrimmed <= 0 else -PROBE_MINIMUM
-    probe = read(estimate)
+    if estimate == 0:
+        estimate = 1 if untrimmed <= 0 else -1
+    probe = session.read(session.change(estimate), planned_wait(estimate))
 
     # CODE
     lsb = (probe - untrimmed) / estimate
@@ -180,9 +344,19 @@ def trim(session, temperature, vdd):
         )
     code = nearest_code(-untrimmed / lsb)
 
-    # VERIFY AND CORNER READ
-    verify = probe if code == estimate else read(code)
-    corner = verify if same_conditions(temperature, vdd) else session.read(code, temperature, vdd)
+    # VERIFY
+    if code == estimate:
+        verify = probe
+    else:
+        verify = session.read(session.change(code), planned_wait(code - estimate))
+
+    # CORNER READ
+    if same_conditions(temperature, vdd):
+        corner = verify
+    else:
+        session.start(temperature, vdd, code, changes=False)
+        corner = session.read(RELEASE, AFTER_RESET)
+    session.finish()
 
     return {
         "offset_mv": 1e3 * abs(corner) / DC_GAIN,
@@ -190,9 +364,12 @@ def trim(session, temperature, vdd):
         "verify_offset_mv": 1e3 * verify / DC_GAIN,
         "code": code,
         "lsb_mv": 1e3 * lsb / DC_GAIN,
+        "settle_uv": 1e6 * session.settle / DC_GAIN,
         "sim_us": 1e6 * session.simulated,
     }
 
+
+# COMMAND
 
 def session_netlist(deck, header, netlist):
     lines = deck.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT")).splitlines()

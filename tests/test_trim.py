@@ -1,12 +1,36 @@
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from kimladder.trim import TRAN_STOP, Session, TrimError, nearest_code, session_netlist
-from kimladder.waveform import parse_figures
+from kimladder.measure import sample_at
+from kimladder.trim import (
+    AFTER_CHANGE,
+    AFTER_RESET,
+    CLOCK_PERIOD,
+    PIN_EDGE,
+    RELEASE,
+    RING_DECAY,
+    RING_PERIOD,
+    SETTLE_TARGET,
+    SLOT_PERIOD,
+    TRAN_END,
+    Session,
+    TrimError,
+    extension,
+    nearest_code,
+    pin_levels,
+    pin_waveforms,
+    planned_wait,
+    ring_envelope,
+    session_netlist,
+    slot_after,
+)
+from kimladder.waveform import parse_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,10 +44,15 @@ SLOPE = 0.26  # mV per code
 BOW = 0.5e-3  # mV per code squared
 PER_KELVIN = 0.01  # mV
 PER_VOLT = 5.0  # mV
+FIRST_READ = RELEASE + AFTER_RESET  # s
 
 
-def stub_output(code, temperature=27.0, vdd=1.2, offset=OFFSET):
-    return offset + SLOPE * code + BOW * code**2 + PER_KELVIN * (temperature - 27) + PER_VOLT * (vdd - 1.2)
+def stub_output(code, temperature=27.0, vdd=1.2, offset=OFFSET, slope=SLOPE):
+    return offset + slope * code + BOW * code**2 + PER_KELVIN * (temperature - 27) + PER_VOLT * (vdd - 1.2)
+
+
+def probe_read_end(probe):
+    return slot_after(FIRST_READ) + planned_wait(probe)
 
 
 def run_trim(tmp_path, deck=STUB, temperature="105", vdd="1.32", header=HEADER, extra=()):
@@ -45,6 +74,150 @@ def stub_variant(tmp_path, old, new):
     return deck
 
 
+# SCHEDULE
+
+def test_planned_wait_grows_with_the_size_of_the_change():
+    # 63 codes ring at 0.173 x 15.9 mV per period at the change, which decays to 2.53 uV in 58.0 us.
+    assert planned_wait(63) == pytest.approx(58.05e-6, abs=0.02e-6)
+    assert planned_wait(-63) == planned_wait(63)
+    assert planned_wait(126) - planned_wait(63) == pytest.approx(RING_DECAY * math.log(2), rel=1e-9)
+    assert planned_wait(1) == AFTER_CHANGE
+    assert planned_wait(0, minimum=AFTER_RESET) == AFTER_RESET
+
+
+def test_extension_rounds_up_to_whole_clock_periods():
+    # e times the target takes one decay time, 8.3 us, so 17 periods
+    assert extension(SETTLE_TARGET * math.e) == pytest.approx(17 * CLOCK_PERIOD, abs=1e-15)
+    assert extension(SETTLE_TARGET * 1.001) == pytest.approx(CLOCK_PERIOD, abs=1e-15)
+    assert extension(SETTLE_TARGET) == 0.0
+    assert extension(0.0) == 0.0
+
+
+def test_slots_follow_the_read():
+    assert slot_after(FIRST_READ) == pytest.approx(43.1e-6, abs=1e-12)
+    assert slot_after(45.1e-6) == pytest.approx(46.1e-6, abs=1e-12)
+    assert slot_after(2e-6) == pytest.approx(42.1e-6, abs=1e-12)
+    with pytest.raises(TrimError, match="no change slot"):
+        slot_after(TRAN_END - 0.5e-6)
+
+
+# RING ENVELOPE
+
+def adc_times(start, stop):
+    return np.arange(start, stop, CLOCK_PERIOD)
+
+
+def test_envelope_of_a_plain_decay_is_its_last_step():
+    times = adc_times(2e-6, 42e-6)
+    samples = 1e-3 * np.exp(-times / RING_DECAY)
+    last_step = samples[-2] - samples[-1]
+    assert ring_envelope(times, samples) == pytest.approx(last_step, rel=1e-9)
+    assert ring_envelope(times, -samples) == pytest.approx(last_step, rel=1e-9)
+
+
+def test_envelope_sees_a_ring_at_its_turning_point():
+    # The last step is near zero, while the ring still moves 50 uV a period at its envelope.
+    times = adc_times(2e-6, 42e-6)
+    age = times - times[-1]
+    steps = 50e-6 * np.exp(-age / RING_DECAY) * np.sin(2 * math.pi * age / RING_PERIOD)
+    samples = np.cumsum(steps)
+    assert abs(samples[-1] - samples[-2]) < 1e-18
+    assert ring_envelope(times, samples) == pytest.approx(50e-6, rel=0.005)
+
+
+@pytest.mark.parametrize("order", ["early first", "late first"])
+def test_envelope_takes_the_larger_carried_step_in_either_order(order):
+    times = adc_times(2e-6, 42e-6)
+    samples = np.zeros(times.size)
+    early, late = times.size - 30, times.size - 5
+    sizes = {"early first": (40e-6, 4e-6), "late first": (4e-6, 40e-6)}[order]
+    samples[early:] += sizes[0]
+    samples[late:] += sizes[1]
+    carried = [sizes[0] * math.exp(-29 * CLOCK_PERIOD / RING_DECAY), sizes[1] * math.exp(-4 * CLOCK_PERIOD / RING_DECAY)]
+    assert ring_envelope(times, samples) == pytest.approx(max(carried), rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "times, samples, message",
+    [
+        (adc_times(2e-6, 20e-6), None, "ringing period"),
+        (adc_times(2e-6, 42e-6), "nan", "non-finite"),
+        (adc_times(2e-6, 42e-6)[::-1], None, "increasing"),
+        (adc_times(2e-6, 42e-6), "short", "shape"),
+    ],
+    ids=["shorter than a ring", "garbled sample", "time backwards", "missing samples"],
+)
+def test_envelope_rejects_short_or_garbled_records(times, samples, message):
+    values = np.zeros(times.size)
+    if samples == "nan":
+        values[3] = float("nan")
+    elif samples == "short":
+        values = values[:-1]
+    with pytest.raises(ValueError, match=message):
+        ring_envelope(times, values)
+
+
+# TRIM PINS
+
+def test_pin_levels_carry_the_bits_and_the_sign():
+    assert pin_levels(37, 1.2) == [1.2, 0.0, 1.2, 0.0, 0.0, 1.2, 0.0]
+    assert pin_levels(-37, 1.2) == [1.2, 0.0, 1.2, 0.0, 0.0, 1.2, 1.2]
+    assert pin_levels(0, 1.08) == [0.0] * 7
+    assert pin_levels(-63, 1.32) == [1.32] * 7
+
+
+@pytest.mark.parametrize("code", [64, -64, 2.5])
+def test_pin_levels_reject_codes_outside_the_array(code):
+    with pytest.raises(ValueError, match="outside"):
+        pin_levels(code, 1.2)
+
+
+def test_pin_waveforms_change_at_the_slot_with_a_real_edge():
+    slot = 50.1e-6
+    waveforms = pin_waveforms([(0.0, 1), (slot, -2)], 1.2)
+    sign = np.array(waveforms[6])
+    bit0 = np.array(waveforms[0])
+    bit1 = np.array(waveforms[1])
+    assert list(sign[:2]) == [0.0, 0.0]
+    corners = sign[2:].reshape(-1, 4)
+    assert corners[0, 0] == pytest.approx(42.1e-6, abs=1e-12)
+    assert corners[-1, 2] < TRAN_END
+    np.testing.assert_allclose(np.diff(corners[:, 0]), SLOT_PERIOD, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(corners[:, 2] - corners[:, 0], PIN_EDGE, rtol=0, atol=1e-15)
+
+    change = int(np.argmin(np.abs(corners[:, 0] - slot)))
+    assert list(corners[change, [1, 3]]) == [0.0, 1.2]
+    assert set(corners[:change, [1, 3]].ravel()) == {0.0}
+    assert set(corners[change + 1:, [1, 3]].ravel()) == {1.2}
+    assert list(bit0[2:].reshape(-1, 4)[change, [1, 3]]) == [1.2, 0.0]
+    assert list(bit1[2:].reshape(-1, 4)[change, [1, 3]]) == [0.0, 1.2]
+
+
+def test_pin_waveforms_fit_one_alter_command():
+    # ngspice's alter takes about 1000 words and answers "too many args" beyond that.
+    waveforms = pin_waveforms([(0.0, 0)], 1.2)
+    assert max(len(waveform) for waveform in waveforms) + 5 <= 990
+
+
+def test_pin_waveforms_without_slots_hold_one_level():
+    assert pin_waveforms([(0.0, -5)], 1.08, slots=False) == [[0.0, v] for v in [1.08, 0.0, 1.08, 0.0, 0.0, 0.0, 1.08]]
+
+
+@pytest.mark.parametrize(
+    "changes, slots, message",
+    [
+        ([(0.0, 1), (50.2e-6, 2)], True, "not on a change slot"),
+        ([(1e-6, 1)], True, "time 0"),
+        ([], True, "time 0"),
+        ([(0.0, 1), (50.1e-6, 2)], False, "need the change slots"),
+    ],
+    ids=["off the slots", "late start", "no code", "changes without slots"],
+)
+def test_pin_waveforms_reject_changes_they_cannot_draw(changes, slots, message):
+    with pytest.raises(ValueError, match=message):
+        pin_waveforms(changes, 1.2, slots)
+
+
 # SESSION
 
 @pytest.fixture(scope="module")
@@ -62,15 +235,56 @@ def session(tmp_path_factory):
     [(0, 27.0, 1.2), (0, 105.0, 1.2), (0, 27.0, 1.32), (0, 0.0, 1.08), (-63, 27.0, 1.2), (17, 27.0, 1.2)],
 )
 def test_read_follows_code_temperature_and_supply(session, code, temperature, vdd):
-    # The stub header says 105 C and 1.32 V, so each read must set both itself.
-    value = session.read(code, temperature, vdd)
+    # The stub header says 105 C and 1.32 V, so each transient must set both itself.
+    session.start(temperature, vdd, code, changes=False)
+    value = session.read(RELEASE, AFTER_RESET)
+    session.finish()
     assert value * 1e3 == pytest.approx(stub_output(code, temperature, vdd), abs=1e-6)
 
 
-def test_simulated_time_counts_every_read(session):
+def test_codes_change_within_one_transient(session):
+    session.start(27.0, 1.2, 0)
+    assert session.read(RELEASE, AFTER_RESET) * 1e3 == pytest.approx(stub_output(0), abs=1e-6)
+    for code, previous in ((17, 0), (-63, 17), (5, -63)):
+        slot = session.change(code)
+        assert session.read(slot, planned_wait(code - previous)) * 1e3 == pytest.approx(stub_output(code), abs=1e-6)
+    session.finish()
+
+
+def test_a_change_takes_effect_at_its_slot(session):
+    # The stub follows its pins through a 1 us lag, so one microsecond after the slot the output
+    # has moved 1 - 1/e of the step, and before the slot it has not moved at all.
+    session.start(27.0, 1.2, 0)
+    session.read(RELEASE, AFTER_RESET)
+    slot = session.change(-20)
+    session.read(slot, AFTER_CHANGE)
+    session.finish()
+    data = read_wrdata(session.workdir / "trim_record.data")
+    output = 1e3 * (data["v(outp)"] - data["v(outn)"])
+    before, after = sample_at(data["time"], output, [slot - 50e-9, slot + PIN_EDGE + 1e-6])
+    old, new = stub_output(0), stub_output(-20)
+    assert before == pytest.approx(old, abs=1e-6)
+    assert after == pytest.approx(new + (old - new) / math.e, abs=0.01 * abs(new - old))
+
+
+def test_simulated_time_counts_every_transient(session):
     before = session.simulated
-    session.read(0, 27.0, 1.2)
-    assert (session.simulated - before) == pytest.approx(TRAN_STOP, abs=1e-15)
+    session.start(27.0, 1.2, 3, changes=False)
+    session.read(RELEASE, AFTER_RESET)
+    session.start(27.0, 1.2, 0)
+    session.read(RELEASE, AFTER_RESET)
+    slot = session.change(1)
+    session.read(slot, AFTER_CHANGE)
+    session.finish()
+    expected = FIRST_READ + slot + AFTER_CHANGE
+    assert session.simulated - before == pytest.approx(expected, abs=2 * CLOCK_PERIOD / 100)
+
+
+def test_a_change_needs_a_running_transient(session):
+    session.start(27.0, 1.2, 0)
+    with pytest.raises(TrimError, match="running transient"):
+        session.change(4)
+    session.finish()
 
 
 # PROCEDURE
@@ -88,8 +302,9 @@ def test_trim_at_a_hot_corner(tmp_path):
     assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * code, abs=1e-6)
     assert figures["verify_offset_mv"] == pytest.approx(verify, abs=1e-5)
     assert figures["offset_mv"] == pytest.approx(abs(corner), abs=1e-5)
-    assert figures["sim_us"] == pytest.approx(3 * TRAN_STOP * 1e6, abs=1e-6)
-    assert list(figures) == ["offset_mv", "untrimmed_offset_mv", "verify_offset_mv", "code", "lsb_mv", "sim_us"]
+    assert figures["settle_uv"] < 0.01
+    assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(code) + FIRST_READ), abs=0.02)
+    assert list(figures) == ["offset_mv", "untrimmed_offset_mv", "verify_offset_mv", "code", "lsb_mv", "settle_uv", "sim_us"]
 
 
 def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
@@ -98,7 +313,7 @@ def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
     figures = parse_figures(result.stdout)
     assert figures["offset_mv"] == pytest.approx(abs(figures["verify_offset_mv"]), abs=1e-9)
     assert figures["offset_mv"] == pytest.approx(stub_output(-12), abs=1e-5)
-    assert figures["sim_us"] == pytest.approx(2 * TRAN_STOP * 1e6, abs=1e-6)
+    assert figures["sim_us"] == pytest.approx(1e6 * probe_read_end(-12), abs=0.02)
 
 
 def test_code_is_clamped_to_the_array(tmp_path):
@@ -109,6 +324,7 @@ def test_code_is_clamped_to_the_array(tmp_path):
     assert figures["code"] == 63
     assert figures["verify_offset_mv"] == pytest.approx(stub_output(63, offset=-20.0), abs=1e-5)
     assert figures["offset_mv"] == pytest.approx(abs(stub_output(63, 0.0, 1.08, offset=-20.0)), abs=1e-5)
+    assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(63) + FIRST_READ), abs=0.02)
 
 
 def test_a_weak_array_takes_a_third_read_at_the_measured_code(tmp_path):
@@ -120,22 +336,74 @@ def test_a_weak_array_takes_a_third_read_at_the_measured_code(tmp_path):
     code = -22  # -3.1 / 0.144 = -21.53
     assert figures["lsb_mv"] == pytest.approx(lsb, abs=1e-6)
     assert figures["code"] == code
-    assert figures["verify_offset_mv"] == pytest.approx(OFFSET + 0.15 * code + BOW * code**2, abs=1e-5)
-    assert figures["sim_us"] == pytest.approx(4 * TRAN_STOP * 1e6, abs=1e-6)
+    assert figures["verify_offset_mv"] == pytest.approx(stub_output(code, slope=0.15), abs=1e-5)
+    assert figures["offset_mv"] == pytest.approx(abs(stub_output(code, 105.0, 1.32, slope=0.15)), abs=1e-5)
+    verify_end = slot_after(probe_read_end(-12)) + planned_wait(code + 12)
+    assert figures["sim_us"] == pytest.approx(1e6 * (verify_end + FIRST_READ), abs=0.02)
 
 
-def test_a_small_offset_probes_eight_codes_away(tmp_path):
+def test_a_small_offset_probes_its_own_code(tmp_path):
+    # -0.4 mV is 1.58 nominal LSBs, so the probe is at 2, the measured LSB puts the code there too,
+    # and the probe read serves as the verify read.
     deck = stub_variant(tmp_path, "offset=3.1m", "offset=-0.4m")
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * 8, abs=1e-6)
+    assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * 2, abs=1e-6)
     assert figures["code"] == 2
-    assert figures["sim_us"] == pytest.approx(4 * TRAN_STOP * 1e6, abs=1e-6)
+    assert figures["verify_offset_mv"] == pytest.approx(stub_output(2, offset=-0.4), abs=1e-5)
+    assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(2) + FIRST_READ), abs=0.02)
+
+
+@pytest.mark.parametrize("offset, probe", [(0.1, -1), (-0.1, 1)])
+def test_an_offset_under_half_an_lsb_probes_one_code_toward_its_trim(tmp_path, offset, probe):
+    deck = stub_variant(tmp_path, "offset=3.1m", f"offset={offset}m")
+    result = run_trim(tmp_path, deck=deck)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * probe, abs=1e-6)
+    assert figures["code"] == 0
+    assert figures["verify_offset_mv"] == pytest.approx(offset, abs=1e-5)
+    verify_end = slot_after(probe_read_end(probe)) + planned_wait(probe)
+    assert figures["sim_us"] == pytest.approx(1e6 * (verify_end + FIRST_READ), abs=0.02)
+
+
+def test_a_ringing_release_extends_its_read(tmp_path):
+    # The stub's 1 us lag turns a 20 mV tail into 22.7 mV, which at the first stop moves the output
+    # 9.2 uV a period, so the read waits ln(9.2 / 2.53) x 8.3 us longer, rounded up to 22 periods.
+    deck = stub_variant(tmp_path, "tail=0 ", "tail=20m ")
+    result = run_trim(tmp_path, deck=deck, temperature="27", vdd="1.2")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+
+    tail = 20e-3 * RING_DECAY / (RING_DECAY - 1e-6)
+    first_stop = 41.7505e-6
+    step = tail * math.exp(-first_stop / RING_DECAY) * (math.exp(CLOCK_PERIOD / RING_DECAY) - 1)
+    periods = math.ceil(RING_DECAY * math.log(step / SETTLE_TARGET) / CLOCK_PERIOD)
+    assert (step, periods) == (pytest.approx(9.22e-6, rel=0.01), 22)
+    read = first_stop + periods * CLOCK_PERIOD
+    residue = tail * math.exp(-(read - 0.5 * CLOCK_PERIOD) / RING_DECAY) * math.cosh(0.5 * CLOCK_PERIOD / RING_DECAY)
+    assert figures["untrimmed_offset_mv"] == pytest.approx(OFFSET + 1e3 * residue, abs=1e-4)
+    assert figures["settle_uv"] == pytest.approx(1e6 * step * math.exp(-periods * CLOCK_PERIOD / RING_DECAY), rel=0.01)
+    assert figures["sim_us"] == pytest.approx(1e6 * (slot_after(read) + planned_wait(-12)), abs=0.02)
+
+
+@pytest.mark.parametrize(
+    "window, reads",
+    [("drift_start=0 drift_stop=1", "every"), ("drift_start=0 drift_stop=60u", "first"), ("drift_start=60u drift_stop=1", "later")],
+)
+def test_settle_figure_is_the_worst_read(tmp_path, window, reads):
+    # 3 uV a period is above the 2.53 uV target, so each read drifting so takes every extension,
+    # and below the 5.06 uV limit, so it passes.
+    deck = stub_variant(tmp_path, "drift=0 drift_start=0 drift_stop=1", f"drift=6 {window}")
+    result = run_trim(tmp_path, deck=deck, temperature="27", vdd="1.2")
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["settle_uv"] == pytest.approx(3.0, abs=1e-3)
 
 
 def test_node_names_in_the_initial_solution_are_not_errors(tmp_path):
-    deck = stub_variant(tmp_path, "diff", "error_sum")
+    deck = stub_variant(tmp_path, "bcode code", "bcode error_sum")
+    deck.write_text(deck.read_text().replace("v(code)", "v(error_sum)"))
     result = run_trim(tmp_path, deck=deck, temperature="27", vdd="1.2")
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["code"] == -12
@@ -148,9 +416,11 @@ def test_nearest_code_rounds_half_away_from_zero_and_clamps():
 # FAILURES
 
 def test_unsettled_read_fails(tmp_path):
-    result = run_trim(tmp_path, deck=CASES / "trim_stub_unsettled.sp")
+    deck = stub_variant(tmp_path, "drift=0 ", "drift=40 ")
+    result = run_trim(tmp_path, deck=deck)
     assert result.returncode != 0
     assert "has not settled" in result.stderr
+    assert "20.00 uV" in result.stderr
     assert result.stdout == ""
 
 
@@ -177,15 +447,18 @@ def test_missing_corner_fails(tmp_path):
     [
         ("boutn outn 0", "boutn outm 0", "outn"),
         ("vsupply supply 0 {vdd}", "vsupply supply 0 {vdd}\nxmissing supply 0 kl_missing", "ngspice failed"),
+        ("vtrimsign trim_sign", "vtrimsgn trim_sign", "vtrimsign"),
         ("slope=0.26m bow=0.5u", "slope=0 bow=0", "less than a quarter"),
+        ("vtrack track 0 pulse(0 {vdd} 0 1n 1n 249n 500n)", "vtrack track 0 0", "track never goes high"),
     ],
-    ids=["missing vector", "ngspice error", "trim array that does nothing"],
+    ids=["missing vector", "ngspice error", "missing trim pin", "trim array that does nothing", "no ADC instants"],
 )
 def test_broken_deck_fails(tmp_path, old, new, message):
     deck = stub_variant(tmp_path, old, new)
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode != 0
     assert message in result.stderr
+    assert result.stdout == ""
 
 
 def test_ngspice_crash_fails(tmp_path):
@@ -238,3 +511,4 @@ def test_deck_with_a_title_line_fails(tmp_path):
 def test_session_reports_an_error_of_its_own(session):
     with pytest.raises(TrimError, match="nosuch"):
         session.command("alterparam nosuch=1")
+

@@ -1,10 +1,18 @@
-.param trim_code=0
+* TRIM PINS
+vtrim0 trim0 0 pwl(0 0)
+vtrim1 trim1 0 pwl(0 0)
+vtrim2 trim2 0 pwl(0 0)
+vtrim3 trim3 0 pwl(0 0)
+vtrim4 trim4 0 pwl(0 0)
+vtrim5 trim5 0 pwl(0 0)
+vtrimsign trim_sign 0 pwl(0 0)
+bcode code 0 v = (1 - 2*v(trim_sign)/vdd) * (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5)) / vdd
 
 * KNOWN ANSWERS
 * 3.1 mV offset, 0.26 mV per code, 0.5 uV per code squared,
-* 10 uV/K above 27 C and 5 mV/V above 1.2 V
-.param offset=3.1m slope=0.26m bow=0.5u per_volt=5m
-.param tail=20m tail_tau=2u
+* 10 uV/K above 27 C and 5 mV/V above 1.2 V, reached through a 1 us lag
+.param offset=3.1m slope=0.26m bow=0.5u per_volt=5m lag=1u
+.param tail=0 tail_tau=8.3u drift=0 drift_start=0 drift_stop=1
 
 * ADC TRACK, FALLING EDGES AT 250.5 NS + K * 500 NS
 vtrack track 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
@@ -17,9 +25,12 @@ rthermal thermal 0 1 tc1=0.01
 vsupply supply 0 {vdd}
 
 * OUTPUT
-bdiff diff 0 v = offset + slope*trim_code + bow*trim_code*trim_code
-+ + (v(thermal) - 1m) + per_volt*(v(supply) - 1.2) + tail*exp(-time/tail_tau)
+btarget target 0 v = offset + slope*v(code) + bow*v(code)*v(code) + (v(thermal) - 1m) + per_volt*(v(supply) - 1.2)
++ + tail*exp(-time/tail_tau) + drift*(min(max(time, drift_start), drift_stop) - drift_start)
+rlag target diff 1k
+clag diff 0 {lag / 1k}
 boutp outp 0 v = {vcm} + 0.5*v(diff)
 boutn outn 0 v = {vcm} - 0.5*v(diff)
 
+.ic v(diff)=0
 .save v(track) v(outp) v(outn)
