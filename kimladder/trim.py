@@ -15,7 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # TRIM ARRAY
 CODE_LIMIT = 63
-NOMINAL_LSB = 0.253e-3  # input-referred, read at code 8 at typical on the schematic
+# The drawn array's top-plate tabs add about a fifth to each unit, so the LSB as extracted is
+# 0.31 mV where the schematic gives 0.253 mV. The probe uses the drawn figure, and the settle
+# limit keeps the schematic's smaller one.
+NOMINAL_LSB = 0.31e-3  # input-referred, trim span of integrator 4 as extracted at typical
+SCHEMATIC_LSB = 0.253e-3
 DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0
 TRIM_VDD = 1.2
@@ -27,7 +31,7 @@ TRIM_VDD = 1.2
 RELEASE = 2.1e-6  # RST_N rises this far into every transient of the harness
 AFTER_RESET = 40e-6
 AFTER_CHANGE = 35e-6
-SETTLE_LIMIT = 0.02 * NOMINAL_LSB
+SETTLE_LIMIT = 0.02 * SCHEMATIC_LSB
 SETTLE_TARGET = 0.5 * SETTLE_LIMIT
 RING_DECAY = 8.3e-6  # 1 / (2 pi 50 kHz cos 67.5 deg)
 RING_PERIOD = 21.7e-6  # 1 / (50 kHz sin 67.5 deg)
@@ -45,6 +49,9 @@ SLOT_PHASE = 100e-9  # mid P1, while the trim array's right plates sit on VCMI
 SLOT_FIRST = 42
 PIN_EDGE = 2e-9
 TRAN_STEP = "5n"
+# A 25 ns step limit in place of the 5 ns default saves 28% of the CPU. Two typical samples on
+# the schematic read within 0.2 uV of the 5 ns runs, and a 100 ns limit saved no more.
+TRAN_MAX = 25e-9
 TRAN_END = 260e-6
 RECORD = "trim_record.data"
 VECTORS = ("v(track)", "v(outp)", "v(outn)")
@@ -249,7 +256,7 @@ class Session:
             raise TrimError(f"a read at {time * 1e6:.4g} us is beyond the {TRAN_END * 1e6:.4g} us transient")
         self.command("delete all")
         self.command(f"stop when time > {time:.12g}")
-        self.command("resume" if self.running else f"tran {TRAN_STEP} {TRAN_END:.12g}")
+        self.command("resume" if self.running else f"tran {TRAN_STEP} {TRAN_END:.12g} 0 {TRAN_MAX:.12g}")
         self.running = True
 
         (self.workdir / RECORD).unlink(missing_ok=True)
@@ -345,8 +352,11 @@ def trim(session, temperature, vdd):
     code = nearest_code(-untrimmed / lsb)
 
     # VERIFY
+    # Code zero is the untrimmed read, taken at the same conditions in the same transient.
     if code == estimate:
         verify = probe
+    elif code == 0:
+        verify = untrimmed
     else:
         verify = session.read(session.change(code), planned_wait(code - estimate))
 

@@ -39,8 +39,8 @@ HEADER = CASES / "trim_stub_header.spice"
 CELLS = CASES / "trim_stub_cells.spice"
 
 # KNOWN ANSWERS OF THE STUB
-OFFSET = 3.1  # mV
-SLOPE = 0.26  # mV per code
+OFFSET = 3.8  # mV
+SLOPE = 0.32  # mV per code
 BOW = 0.5e-3  # mV per code squared
 PER_KELVIN = 0.01  # mV
 PER_VOLT = 5.0  # mV
@@ -77,8 +77,8 @@ def stub_variant(tmp_path, old, new):
 # SCHEDULE
 
 def test_planned_wait_grows_with_the_size_of_the_change():
-    # 63 codes ring at 0.173 x 15.9 mV per period at the change, which decays to 2.53 uV in 58.0 us.
-    assert planned_wait(63) == pytest.approx(58.05e-6, abs=0.02e-6)
+    # 63 codes ring at 0.173 x 19.5 mV per period at the change, which decays to 2.53 uV in 59.7 us.
+    assert planned_wait(63) == pytest.approx(59.73e-6, abs=0.02e-6)
     assert planned_wait(-63) == planned_wait(63)
     assert planned_wait(126) - planned_wait(63) == pytest.approx(RING_DECAY * math.log(2), rel=1e-9)
     assert planned_wait(1) == AFTER_CHANGE
@@ -317,55 +317,56 @@ def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
 
 
 def test_code_is_clamped_to_the_array(tmp_path):
-    deck = stub_variant(tmp_path, "offset=3.1m", "offset=-20m")
+    deck = stub_variant(tmp_path, "offset=3.8m", "offset=-25m")
     result = run_trim(tmp_path, deck=deck, temperature="0", vdd="1.08")
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["code"] == 63
-    assert figures["verify_offset_mv"] == pytest.approx(stub_output(63, offset=-20.0), abs=1e-5)
-    assert figures["offset_mv"] == pytest.approx(abs(stub_output(63, 0.0, 1.08, offset=-20.0)), abs=1e-5)
+    assert figures["verify_offset_mv"] == pytest.approx(stub_output(63, offset=-25.0), abs=1e-5)
+    assert figures["offset_mv"] == pytest.approx(abs(stub_output(63, 0.0, 1.08, offset=-25.0)), abs=1e-5)
     assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(63) + FIRST_READ), abs=0.02)
 
 
 def test_a_weak_array_takes_a_third_read_at_the_measured_code(tmp_path):
-    deck = stub_variant(tmp_path, "slope=0.26m bow=0.5u", "slope=0.15m bow=0.5u")
+    deck = stub_variant(tmp_path, "slope=0.32m bow=0.5u", "slope=0.18m bow=0.5u")
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    lsb = 0.15 + BOW * -12  # probe at -12, where the nominal LSB puts it
-    code = -22  # -3.1 / 0.144 = -21.53
+    lsb = 0.18 + BOW * -12  # probe at -12, where the nominal LSB puts it
+    code = -22  # -3.8 / 0.174 = -21.84
     assert figures["lsb_mv"] == pytest.approx(lsb, abs=1e-6)
     assert figures["code"] == code
-    assert figures["verify_offset_mv"] == pytest.approx(stub_output(code, slope=0.15), abs=1e-5)
-    assert figures["offset_mv"] == pytest.approx(abs(stub_output(code, 105.0, 1.32, slope=0.15)), abs=1e-5)
+    assert figures["verify_offset_mv"] == pytest.approx(stub_output(code, slope=0.18), abs=1e-5)
+    assert figures["offset_mv"] == pytest.approx(abs(stub_output(code, 105.0, 1.32, slope=0.18)), abs=1e-5)
     verify_end = slot_after(probe_read_end(-12)) + planned_wait(code + 12)
     assert figures["sim_us"] == pytest.approx(1e6 * (verify_end + FIRST_READ), abs=0.02)
 
 
 def test_a_small_offset_probes_its_own_code(tmp_path):
-    # -0.4 mV is 1.58 nominal LSBs, so the probe is at 2, the measured LSB puts the code there too,
+    # -0.5 mV is 1.61 nominal LSBs, so the probe is at 2, the measured LSB puts the code there too,
     # and the probe read serves as the verify read.
-    deck = stub_variant(tmp_path, "offset=3.1m", "offset=-0.4m")
+    deck = stub_variant(tmp_path, "offset=3.8m", "offset=-0.5m")
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * 2, abs=1e-6)
     assert figures["code"] == 2
-    assert figures["verify_offset_mv"] == pytest.approx(stub_output(2, offset=-0.4), abs=1e-5)
+    assert figures["verify_offset_mv"] == pytest.approx(stub_output(2, offset=-0.5), abs=1e-5)
     assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(2) + FIRST_READ), abs=0.02)
 
 
 @pytest.mark.parametrize("offset, probe", [(0.1, -1), (-0.1, 1)])
 def test_an_offset_under_half_an_lsb_probes_one_code_toward_its_trim(tmp_path, offset, probe):
-    deck = stub_variant(tmp_path, "offset=3.1m", f"offset={offset}m")
+    deck = stub_variant(tmp_path, "offset=3.8m", f"offset={offset}m")
     result = run_trim(tmp_path, deck=deck)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["lsb_mv"] == pytest.approx(SLOPE + BOW * probe, abs=1e-6)
     assert figures["code"] == 0
+    # Code zero takes the untrimmed read as its verify read, so the run ends with the probe.
     assert figures["verify_offset_mv"] == pytest.approx(offset, abs=1e-5)
-    verify_end = slot_after(probe_read_end(probe)) + planned_wait(probe)
-    assert figures["sim_us"] == pytest.approx(1e6 * (verify_end + FIRST_READ), abs=0.02)
+    assert figures["verify_offset_mv"] == figures["untrimmed_offset_mv"]
+    assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(probe) + FIRST_READ), abs=0.02)
 
 
 def test_a_ringing_release_extends_its_read(tmp_path):
@@ -448,7 +449,7 @@ def test_missing_corner_fails(tmp_path):
         ("boutn outn 0", "boutn outm 0", "outn"),
         ("vsupply supply 0 {vdd}", "vsupply supply 0 {vdd}\nxmissing supply 0 kl_missing", "ngspice failed"),
         ("vtrimsign trim_sign", "vtrimsgn trim_sign", "vtrimsign"),
-        ("slope=0.26m bow=0.5u", "slope=0 bow=0", "less than a quarter"),
+        ("slope=0.32m bow=0.5u", "slope=0 bow=0", "less than a quarter"),
         ("vtrack track 0 pulse(0 {vdd} 0 1n 1n 249n 500n)", "vtrack track 0 0", "track never goes high"),
     ],
     ids=["missing vector", "ngspice error", "missing trim pin", "trim array that does nothing", "no ADC instants"],

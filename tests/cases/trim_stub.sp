@@ -9,9 +9,9 @@ vtrimsign trim_sign 0 pwl(0 0)
 bcode code 0 v = (1 - 2*v(trim_sign)/vdd) * (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5)) / vdd
 
 * KNOWN ANSWERS
-* 3.1 mV offset, 0.26 mV per code, 0.5 uV per code squared,
+* 3.8 mV offset, 0.32 mV per code, 0.5 uV per code squared,
 * 10 uV/K above 27 C and 5 mV/V above 1.2 V, reached through a 1 us lag
-.param offset=3.1m slope=0.26m bow=0.5u per_volt=5m lag=1u
+.param offset=3.8m slope=0.32m bow=0.5u per_volt=5m lag=1u
 .param tail=0 tail_tau=8.3u drift=0 drift_start=0 drift_stop=1
 
 * ADC TRACK, FALLING EDGES AT 250.5 NS + K * 500 NS
