@@ -63,7 +63,7 @@ The first whole run used ``trtol=50`` for every bench. Two of the three step run
 Trimmed offset drifts at the fast corner
 ----------------------------------------
 
-In both whole runs every typical and slow sample that ran trimmed to 0.5 mV or less, but fast_1p32V_105C sample 1, trimmed to 0.1 mV at 27 C and 1.2 V, read 2.78 mV at 105 C and 1.32 V. The untrimmed offsets had a sigma of 8.4 mV at typical in the first run, and part of that offset moves with temperature, so a trim at 27 C does not hold at 105 C. This is not fixed yet and the offset row stands in the pending list.
+In both whole runs every typical and slow sample that ran trimmed to 0.5 mV or less, but fast_1p32V_105C sample 1, trimmed to 0.1 mV at 27 C and 1.2 V, read 2.78 mV at 105 C and 1.32 V. The untrimmed offsets had a sigma of 8.4 mV at typical in the first run, and part of that offset moves with temperature, so a trim at 27 C does not hold at 105 C. The cause was in the OTA's sinks, and the two entries below give it and its fix.
 
 Offset set by the common-mode sinks
 -----------------------------------
@@ -119,7 +119,7 @@ All three runs above have the redesigned OTA. With the first OTA the kick was 1.
 
 On the step bench itself, run with ``signoff sim`` at the three corners after integrator 4 was drawn and with the 200 ohm references, reading 0.5 ns earlier moves the DC gain from +0.081, +0.050 and +0.097 dB to +0.036, +0.021 and +0.046 dB at typical, slow and fast, with integrator 4 extracted. The spread over corners falls from 0.047 to 0.025 dB.
 
-This is not fixed yet. The instant is set in ``kimladder/measure.py`` (``ADC_DELAY``), which the tones, step and trim benches share, and by the fixed read times of the trim span deck. Taking it 0.5 ns before the half-swing point, 244.0 ns after CLK rises, moves the 10 kHz gain of the tones bench as well. The input branch and the ladder synthesis need no change.
+We record it and keep the instant, since the filter itself does not see the kick and moving the instant moves every bench that reads the ADC. The instant is set in ``kimladder/measure.py`` (``ADC_DELAY``), which the tones, step and trim benches share, and by the fixed read times of the trim span deck. Taking it 0.5 ns before the half-swing point, 244.0 ns after CLK rises, would move the 10 kHz gain of the tones bench as well. The input branch and the ladder synthesis need no change.
 
 Time step too small named a harness pin
 ---------------------------------------
@@ -131,3 +131,10 @@ With VCM and the trim references behind 200 ohm, the VCM kick deck stopped at sl
 Tighter settings hid it at a cost. At ``trtol=7`` the deck captured at the first edge and ran through in 182 s of CPU for 24 us, and with ``chgtol=1e-16`` it ran through in 161 s but captured one edge late. Forcing 0.1 ns steps over the two capture edges alone, with ``trtol=25`` and ``reltol=1e-3`` kept, captured at 2.259 and 2.759 us and took 123 s.
 
 The harness now steps RST_N in ten pieces and holds the step at 0.2 ns over every phase edge until the synchroniser has captured, about 2.76 us in. With that harness and the 200 ohm references the VCM kick deck ran at all three corners, with integrator 4 extracted. The earlier stops listed under "Time step too small at trtol=50" named the same pins and probably have the same cause, but we have not rerun them. The startup bench builds its own fixture and does not have the held steps.
+
+Trim runs too costly for CI
+---------------------------
+
+With integrator 4 extracted, two typical trim runs took 1171 s of CPU between them and simulated 116 us each (``signoff sim`` of the trim bench, two samples). The drawn array's LSB reads 0.32 to 0.36 mV, against the 0.253 mV of the schematic that the probe code was computed from, so the probe missed the trimmed code in both runs and a third read added 35 us. One of them also trimmed to code zero, which the untrimmed read had already measured.
+
+The probe now uses 0.31 mV, the LSB of the trim span bench on the extracted integrator 4. Code zero takes the untrimmed read as its verify read, and the transient's time step is limited to 25 ns in place of the 5 ns that ngspice takes from the print step. The same two schematic samples ran 80 us each in 542 s of CPU between them with the 25 ns limit, against 752 s with 5 ns, and their reads agreed within 0.2 uV. The settle limit keeps 2% of the schematic's 0.253 mV LSB.

@@ -42,6 +42,10 @@ Outside CI we ran the benches at the corners that no row asks for. Power reads 0
 
 The filter costs 4.2 s of CPU for each simulated microsecond at typical with the filter benches' `trtol=25` (tones at typ_1p20V_27C, 142.2 us in 600 s on one thread, `signoff sim signoff/kimladder.toml tones`), and 2.9 s with the trim reads' `trtol=50` (the same bench in the first whole run). The thirty trim runs take three quarters of the CI time, so CI runs above its 30-minute aim.
 
+## CI cost
+
+A clean clone of the commit that limits the trim's time step ran `.ci/run` in 1 h 02 min of wall time on 8 cores and 435.6 CPU-minutes (26,053 s user and 83 s system, `/usr/bin/time` of `.ci/run`). That is over the 400 CPU-minute budget and far over the 240 aim. The trim runs took about 248 of those minutes, the step bench 69, the trim span bench 49 and the tones bench 45. Every row of that run was met except the rows in `signoff/pending`, but the run failed on a pending row for the SFDR stretch row, which signoff judges as a note and which is now removed. Cutting the cost is open. Short runs of the trim with a 25 ns step limit agreed within 0.2 uV and saved 28%, and the filter decks at the project's `trtol=50` have not been measured yet.
+
 ## Set-up
 
 Two commands, from the repository's root:
