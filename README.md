@@ -15,7 +15,7 @@ IBIAS --> bias network --> OTA bias lines, VCMI                 TRIM[5:0], TRIM_
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), simulated by ngspice with the kit's models at the corner of its column. The run is `make test` in a clean clone of the commit that added the ideal bench references (`.ci/run`, `signoff run signoff/kimladder.toml`, 48.6 minutes on 8 cores, verdict SIGNOFF OPEN).
+The table below is from the first landing, before the OTA was redesigned and integrator 4 was drawn, and is not updated yet. In the newest clean-clone run (see CI cost) every row outside `signoff/pending` was met at its corners, with integrator 4 extracted, offset_trimmed met for all ten samples at all three corners and offset_sigma_untrimmed at 1.37 mV. Every figure below is from the schematic, simulated by ngspice with the kit's models at the corner of its column. The run is `make test` in a clean clone of the commit that added the ideal bench references (`.ci/run`, `signoff run signoff/kimladder.toml`, 48.6 minutes on 8 cores, verdict SIGNOFF OPEN).
 
 | row | limit | typ_1p20V_27C | slow_1p08V_0C | fast_1p32V_105C |
 |---|---|---|---|---|
