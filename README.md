@@ -15,7 +15,7 @@ IBIAS --> bias network --> OTA bias lines, VCMI                 TRIM[5:0], TRIM_
 
 ## Results
 
-The table below is from the first landing, before the OTA was redesigned and integrator 4 was drawn, and is not updated yet. In the newest clean-clone run (see CI cost) every row outside `signoff/pending` was met at its corners, with integrator 4 extracted, offset_trimmed met for all ten samples at all three corners and offset_sigma_untrimmed at 1.37 mV. Every figure below is from the schematic, simulated by ngspice with the kit's models at the corner of its column. The run is `make test` in a clean clone of the commit that added the ideal bench references (`.ci/run`, `signoff run signoff/kimladder.toml`, 48.6 minutes on 8 cores, verdict SIGNOFF OPEN).
+The table below is from the first landing, before the OTA was redesigned and integrator 4 was drawn, and is not updated yet. In the clean-clone run of commit c405cf3 (see CI cost) every row outside `signoff/pending` was met at its corners, with integrator 4 extracted and the other blocks from the schematic. offset_trimmed was met for all ten samples at all three corners, and offset_sigma_untrimmed read 1.37 mV at typ_1p20V_27C. Every figure below is from the schematic, simulated by ngspice with the kit's models at the corner of its column. The run is `make test` in a clean clone of the commit that added the ideal bench references (`.ci/run`, `signoff run signoff/kimladder.toml`, 48.6 minutes on 8 cores, verdict SIGNOFF OPEN).
 
 | row | limit | typ_1p20V_27C | slow_1p08V_0C | fast_1p32V_105C |
 |---|---|---|---|---|
@@ -44,7 +44,9 @@ The filter costs 4.2 s of CPU for each simulated microsecond at typical with the
 
 ## CI cost
 
-A clean clone of the commit that limits the trim's time step ran `.ci/run` in 1 h 02 min of wall time on 8 cores and 435.6 CPU-minutes (26,053 s user and 83 s system, `/usr/bin/time` of `.ci/run`). That is over the 400 CPU-minute budget and far over the 240 aim. The trim runs took about 248 of those minutes, the step bench 69, the trim span bench 49 and the tones bench 45. Every row of that run was met except the rows in `signoff/pending`, but the run failed on a pending row for the SFDR stretch row, which signoff judges as a note and which is now removed. Cutting the cost is open. Short runs of the trim with a 25 ns step limit agreed within 0.2 uV and saved 28%, and the filter decks at the project's `trtol=50` have not been measured yet.
+A clean clone of commit c405cf3 ran `.ci/run` with an empty HOME in 1 h 13 min of wall time on 8 cores and 514.1 CPU-minutes (30,748 s user and 99 s system, `/usr/bin/time` of `.ci/run`). It was green. `signoff run` gave SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and SIGNOFF PASS for integrator 4 as drawn. The cost is over the 400 CPU-minute budget and far over the 240 aim, and cutting it is open.
+
+An earlier clean clone of commit 3ff3830, with the same benches, used 435.6 CPU-minutes in 1 h 02 min. Measured from its run folders, the trim runs took about 248 of those minutes, the step bench 69, the trim span bench 49 and the tones bench 45. The two runs differ by 18% with the same work, so the CPU time of a loaded machine is noisy. Short runs of the trim with a 25 ns step limit agreed within 0.2 uV and saved 28%, and that limit is in both runs. The filter decks at the project's `trtol=50` have not been measured yet.
 
 ## Set-up
 
