@@ -31,21 +31,15 @@ vreset rst_src 0 pwl(0 0 2.1u 0
 rreset rst_src rst_n 100
 cpin_rst rst_n 0 100f
 
-* The synchroniser flops are clocked by P2 until the release has passed both, about 2.76 us in,
-* and are static after that. Each flip takes tens of picoseconds, and the solver reached the P2
-* edges with steps near 1 ns. In a slow_1p08V_0C sample the iteration failed there 0.26 us in,
-* every smaller step failed too, and the run stopped on "timestep too small" at rst_n. These
-* sources drive nothing, and their corners hold the step at 0.2 ns over each P2 edge up to
-* 2.76 us, from 1 to 6.6 ns after CLK rises and from 1 to 13 ns after it falls.
-vguard0 guard0 0 pulse(0 1 1n 0.2n 0.2n 0.2n 0.8n 7)
+* The synchroniser flops capture the release at the P2 edges 2.26 and 2.76 us in, and each flip
+* takes tens of picoseconds. Where the solver reached a P2 edge with a step near 1 ns, a
+* slow_1p08V_0C sample failed at the first edge, 0.26 us in, and stopped on "timestep too small"
+* at rst_n, and without a hold over the 2.5 us edge the release came one edge early. These sources
+* drive nothing, and their corners hold the step at 0.2 ns over the first P2 edge and over the
+* three edges of the capture, from 1 to 6.6 ns after CLK rises and from 1 to 13 ns after it falls.
+* Holding every P2 edge of the reset as well took 3151 time points over the first 4 us of a
+* typical sample, against 1719 with these four.
 vguard1 guard1 0 pulse(0 1 251n 0.2n 0.2n 0.2n 0.8n 15)
-vguard2 guard2 0 pulse(0 1 501n 0.2n 0.2n 0.2n 0.8n 7)
-vguard3 guard3 0 pulse(0 1 751n 0.2n 0.2n 0.2n 0.8n 15)
-vguard4 guard4 0 pulse(0 1 1001n 0.2n 0.2n 0.2n 0.8n 7)
-vguard5 guard5 0 pulse(0 1 1251n 0.2n 0.2n 0.2n 0.8n 15)
-vguard6 guard6 0 pulse(0 1 1501n 0.2n 0.2n 0.2n 0.8n 7)
-vguard7 guard7 0 pulse(0 1 1751n 0.2n 0.2n 0.2n 0.8n 15)
-vguard8 guard8 0 pulse(0 1 2001n 0.2n 0.2n 0.2n 0.8n 7)
 vguard9 guard9 0 pulse(0 1 2251n 0.2n 0.2n 0.2n 0.8n 15)
 vguard10 guard10 0 pulse(0 1 2501n 0.2n 0.2n 0.2n 0.8n 7)
 vguard11 guard11 0 pulse(0 1 2751n 0.2n 0.2n 0.2n 0.8n 15)

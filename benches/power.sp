@@ -1,7 +1,7 @@
 kimladder power
 
-* The filter benches run at trtol=25. The project setting of 50 serves the trim reads, where
-* it saves a third of the CPU, but it stopped whole-filter steps on "timestep too small".
+* Power and start-up stay at trtol=25, where every whole run has passed them. They cost little,
+* and the start-up bench has its own fixture without the harness's held steps.
 .option trtol=25
 
 .include $ROOT/circuit/kl_integrator1.spice

@@ -1,9 +1,5 @@
 kimladder trim span
 
-* The filter benches run at trtol=25. The project setting of 50 serves the trim reads, where
-* it saves a third of the CPU, but it stopped whole-filter steps on "timestep too small".
-.option trtol=25
-
 .include $ROOT/circuit/kl_integrator1.spice
 .include $ROOT/circuit/kl_integrator2.spice
 .include $ROOT/circuit/kl_integrator3.spice
@@ -19,13 +15,14 @@ vsourcen srcn 0 {vcm}
 
 * Each code is read from reset, 43 us after the synchronised release, as the mean of the outputs at the last
 * two ADC instants (track falls through half its swing at 244.5 ns into each period). The
-* measures print to /dev/null, so that only the figures below reach the log.
+* measures print to /dev/null, so that only the figures below reach the log. The 25 ns step
+* limit is the trim reads' own.
 .control
 set num_threads=1
 
 alterparam trim_code=0
 reset
-tran 5n 46u
+tran 5n 46u 0 25n
 let diff = v(outp) - v(outn)
 meas tran zero_a find diff at=45.2445u > /dev/null
 meas tran zero_b find diff at=45.7445u > /dev/null
@@ -34,7 +31,7 @@ set zero = "$&read"
 
 alterparam trim_code=63
 reset
-tran 5n 46u
+tran 5n 46u 0 25n
 let diff = v(outp) - v(outn)
 meas tran up_a find diff at=45.2445u > /dev/null
 meas tran up_b find diff at=45.7445u > /dev/null
@@ -43,7 +40,7 @@ set up = "$&read"
 
 alterparam trim_code=-63
 reset
-tran 5n 46u
+tran 5n 46u 0 25n
 let diff = v(outp) - v(outn)
 meas tran down_a find diff at=45.2445u > /dev/null
 meas tran down_b find diff at=45.7445u > /dev/null

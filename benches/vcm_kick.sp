@@ -1,9 +1,5 @@
 kimladder VCM kick
 
-* The filter benches run at trtol=25. The project setting of 50 serves the trim reads, where
-* it saves a third of the CPU, but it stopped whole-filter steps on "timestep too small".
-.option trtol=25
-
 .include $ROOT/circuit/kl_integrator1.spice
 .include $ROOT/circuit/kl_integrator2.spice
 .include $ROOT/circuit/kl_integrator3.spice

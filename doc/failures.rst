@@ -58,7 +58,9 @@ The trim bench failed on every sample with an unknown ``kl_prefilter``. For a co
 Time step too small at trtol=50
 -------------------------------
 
-The first whole run used ``trtol=50`` for every bench. Two of the three step runs, one trim span run and two trim runs stopped on "timestep too small", at nodes vcm, rst_n and, once vcm was fixed, ibias. Pin capacitance on CLK and RST_N and ideal VCM and reference sources at the pins fixed the trim samples that had failed, but the step bench still stopped at another node. The filter decks now tighten the time step to ``trtol=25``, where the tones and step benches had run at all three corners, and the trim reads keep ``trtol=50`` to fit the thirty trim runs into the CI time. In the last whole run four of those thirty still stopped on it, so the offset row has fewer samples than it needs. Outside CI, the power bench at slow_1p08V_0C (node ibias) and the startup bench at typ_1p20V_27C (node vcm of the supply-ramp start) also stopped on it at ``trtol=25``. This is not fixed yet.
+The first whole run used ``trtol=50`` for every bench. Two of the three step runs, one trim span run and two trim runs stopped on "timestep too small", at nodes vcm, rst_n and, once vcm was fixed, ibias. Pin capacitance on CLK and RST_N and ideal VCM and reference sources at the pins fixed the trim samples that had failed, but the step bench still stopped at another node. The filter decks now tighten the time step to ``trtol=25``, where the tones and step benches had run at all three corners, and the trim reads keep ``trtol=50`` to fit the thirty trim runs into the CI time. In the last whole run four of those thirty still stopped on it, so the offset row has fewer samples than it needs. Outside CI, the power bench at slow_1p08V_0C (node ibias) and the startup bench at typ_1p20V_27C (node vcm of the supply-ramp start) also stopped on it at ``trtol=25``.
+
+The held steps of the harness, in the entry "Time step too small named a harness pin", fixed the cause for every deck that uses the harness. In the clean-clone runs of commits 3ff3830 and c405cf3 all thirty trim runs gave their figures at ``trtol=50``. The tones, step, trim span and VCM kick decks then went back to ``trtol=50``, and at slow_1p08V_0C their figures moved by at most 0.002 dB and 0.007 mV against ``trtol=25`` (``signoff sim``, one corner each). Power and start-up stay at ``trtol=25``. The start-up bench's stop at typ_1p20V_27C has not been rerun, since CI runs that bench at slow_1p08V_0C alone.
 
 Trimmed offset drifts at the fast corner
 ----------------------------------------
@@ -130,7 +132,7 @@ With VCM and the trim references behind 200 ohm, the VCM kick deck stopped at sl
 
 Tighter settings hid it at a cost. At ``trtol=7`` the deck captured at the first edge and ran through in 182 s of CPU for 24 us, and with ``chgtol=1e-16`` it ran through in 161 s but captured one edge late. Forcing 0.1 ns steps over the two capture edges alone, with ``trtol=25`` and ``reltol=1e-3`` kept, captured at 2.259 and 2.759 us and took 123 s.
 
-The harness now steps RST_N in ten pieces and holds the step at 0.2 ns over every phase edge until the synchroniser has captured, about 2.76 us in. With that harness and the 200 ohm references the VCM kick deck ran at all three corners, with integrator 4 extracted. The earlier stops listed under "Time step too small at trtol=50" named the same pins and probably have the same cause, but we have not rerun them. The startup bench builds its own fixture and does not have the held steps.
+The harness then stepped RST_N in ten pieces and held the step at 0.2 ns over every P2 edge until the synchroniser had captured, about 2.76 us in. It now holds only the first P2 edge and the three edges of the capture, as the entry "CI over its CPU budget" records. With that harness and the 200 ohm references the VCM kick deck ran at all three corners, with integrator 4 extracted. The earlier stops listed under "Time step too small at trtol=50" named the same pins and probably have the same cause, but we have not rerun them. The startup bench builds its own fixture and does not have the held steps.
 
 Trim runs too costly for CI
 ---------------------------
@@ -138,3 +140,10 @@ Trim runs too costly for CI
 With integrator 4 extracted, two typical trim runs took 1171 s of CPU between them and simulated 116 us each (``signoff sim`` of the trim bench, two samples). The drawn array's LSB reads 0.32 to 0.36 mV, against the 0.253 mV of the schematic that the probe code was computed from, so the probe missed the trimmed code in both runs and a third read added 35 us. One of them also trimmed to code zero, which the untrimmed read had already measured.
 
 The probe now uses 0.31 mV, the LSB of the trim span bench on the extracted integrator 4. Code zero takes the untrimmed read as its verify read, and the transient's time step is limited to 25 ns in place of the 5 ns that ngspice takes from the print step. The same two schematic samples ran 80 us each in 542 s of CPU between them with the 25 ns limit, against 752 s with 5 ns, and their reads agreed within 0.2 uV. The settle limit keeps 2% of the schematic's 0.253 mV LSB.
+
+CI over its CPU budget
+----------------------
+
+The clean-clone runs of commits 3ff3830 and c405cf3 used 435.6 and 514.1 CPU-minutes against a budget of 400, and the thirty trim runs took 248 and 308 of them. A transient of the filter costs about 16 ms of CPU for each time point at typical, with 86 time points in each clock period, most of them on the clock and track edges. Each start spent about 2400 more time points, some 28 clock periods, in the harness's 0.2 ns holds over every P2 edge of the reset, and CI starts the filter about seventy times. The trim pins added 5% to the time points of a trim read with breakpoints of their own. The filter decks ran at ``trtol=25``, which cost 46% more than ``trtol=50`` on a 60 us typical transient (331 s against 226 s).
+
+The harness now holds the step over the first P2 edge and the three edges of the capture only. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with it (``signoff sim`` of a copy of the trim bench that stops each start at 3.5 us), and the VCM kick deck ran at all three corners. The trim pins change on the track's rising edge, where the harness already has a breakpoint, and the tones, step, trim span and VCM kick decks run at ``trtol=50``. A 50 ns step limit on the step bench saved no CPU and moved its DC gain by 0.002 dB, so it keeps 20 ns. The reads still wait 40 us after reset and 35 us after a code change and settle to 2% of an LSB, so the trim runs keep most of their cost.

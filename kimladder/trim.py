@@ -44,10 +44,14 @@ CLOCK_PERIOD = 500e-9
 # written by alter in the middle of a run is stepped over. Every transient therefore starts with
 # its change slots already in the pin waveforms, and a code change only rewrites their levels.
 PINS = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4", "vtrim5", "vtrimsign")
+# A slot shares the rising edge of the ADC's track in the harness, so the pins add no breakpoints
+# of their own, where a slot mid P1 added 5% to the time points. P2 has fallen by then at every
+# of the three corners, so the trim array's right plates are off integrator 4 while its left
+# plates move.
 SLOT_PERIOD = 1e-6
-SLOT_PHASE = 100e-9  # mid P1, while the trim array's right plates sit on VCMI
+SLOT_PHASE = 10e-9
 SLOT_FIRST = 42
-PIN_EDGE = 2e-9
+PIN_EDGE = 1e-9
 TRAN_STEP = "5n"
 # A 25 ns step limit in place of the 5 ns default saves 28% of the CPU. Two typical samples on
 # the schematic read within 0.2 uV of the 5 ns runs, and a 100 ns limit saved no more.

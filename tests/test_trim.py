@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ from kimladder.trim import (
     RING_PERIOD,
     SETTLE_TARGET,
     SLOT_PERIOD,
+    SLOT_PHASE,
     TRAN_END,
     Session,
     TrimError,
@@ -94,11 +96,19 @@ def test_extension_rounds_up_to_whole_clock_periods():
 
 
 def test_slots_follow_the_read():
-    assert slot_after(FIRST_READ) == pytest.approx(43.1e-6, abs=1e-12)
-    assert slot_after(45.1e-6) == pytest.approx(46.1e-6, abs=1e-12)
-    assert slot_after(2e-6) == pytest.approx(42.1e-6, abs=1e-12)
+    assert slot_after(FIRST_READ) == pytest.approx(43.01e-6, abs=1e-12)
+    assert slot_after(45.1e-6) == pytest.approx(46.01e-6, abs=1e-12)
+    assert slot_after(2e-6) == pytest.approx(42.01e-6, abs=1e-12)
     with pytest.raises(TrimError, match="no change slot"):
         slot_after(TRAN_END - 0.5e-6)
+
+
+def test_slots_share_the_rising_edge_of_the_track():
+    harness = (ROOT / "benches" / "harness.spice").read_text()
+    match = re.search(r"^vtrack track 0 pulse\(0 \{vdd\} (\S+)n (\S+)n ", harness, re.MULTILINE)
+    assert match, "no track pulse in the harness"
+    assert SLOT_PHASE == pytest.approx(float(match.group(1)) * 1e-9, abs=1e-15)
+    assert PIN_EDGE == pytest.approx(float(match.group(2)) * 1e-9, abs=1e-15)
 
 
 # RING ENVELOPE
@@ -173,14 +183,14 @@ def test_pin_levels_reject_codes_outside_the_array(code):
 
 
 def test_pin_waveforms_change_at_the_slot_with_a_real_edge():
-    slot = 50.1e-6
+    slot = 50.01e-6
     waveforms = pin_waveforms([(0.0, 1), (slot, -2)], 1.2)
     sign = np.array(waveforms[6])
     bit0 = np.array(waveforms[0])
     bit1 = np.array(waveforms[1])
     assert list(sign[:2]) == [0.0, 0.0]
     corners = sign[2:].reshape(-1, 4)
-    assert corners[0, 0] == pytest.approx(42.1e-6, abs=1e-12)
+    assert corners[0, 0] == pytest.approx(42.01e-6, abs=1e-12)
     assert corners[-1, 2] < TRAN_END
     np.testing.assert_allclose(np.diff(corners[:, 0]), SLOT_PERIOD, rtol=0, atol=1e-12)
     np.testing.assert_allclose(corners[:, 2] - corners[:, 0], PIN_EDGE, rtol=0, atol=1e-15)
@@ -209,7 +219,7 @@ def test_pin_waveforms_without_slots_hold_one_level():
         ([(0.0, 1), (50.2e-6, 2)], True, "not on a change slot"),
         ([(1e-6, 1)], True, "time 0"),
         ([], True, "time 0"),
-        ([(0.0, 1), (50.1e-6, 2)], False, "need the change slots"),
+        ([(0.0, 1), (50.01e-6, 2)], False, "need the change slots"),
     ],
     ids=["off the slots", "late start", "no code", "changes without slots"],
 )
