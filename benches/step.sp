@@ -1,5 +1,10 @@
 kimladder step
 
+* The step bench stays at trtol=25. At the project setting of 50 it stopped at fast_1p32V_105C
+* on "timestep too small" 41.25 us in, on the -0.4 V plateau, 4.8 ns after CLK fell, where the
+* ADC's clear and P2 switch together.
+.option trtol=25
+
 .include $ROOT/circuit/kl_integrator1.spice
 .include $ROOT/circuit/kl_integrator2.spice
 .include $ROOT/circuit/kl_integrator3.spice

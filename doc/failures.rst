@@ -60,7 +60,7 @@ Time step too small at trtol=50
 
 The first whole run used ``trtol=50`` for every bench. Two of the three step runs, one trim span run and two trim runs stopped on "timestep too small", at nodes vcm, rst_n and, once vcm was fixed, ibias. Pin capacitance on CLK and RST_N and ideal VCM and reference sources at the pins fixed the trim samples that had failed, but the step bench still stopped at another node. The filter decks now tighten the time step to ``trtol=25``, where the tones and step benches had run at all three corners, and the trim reads keep ``trtol=50`` to fit the thirty trim runs into the CI time. In the last whole run four of those thirty still stopped on it, so the offset row has fewer samples than it needs. Outside CI, the power bench at slow_1p08V_0C (node ibias) and the startup bench at typ_1p20V_27C (node vcm of the supply-ramp start) also stopped on it at ``trtol=25``.
 
-The held steps of the harness, in the entry "Time step too small named a harness pin", fixed the cause for every deck that uses the harness. In the clean-clone runs of commits 3ff3830 and c405cf3 all thirty trim runs gave their figures at ``trtol=50``. The tones, step, trim span and VCM kick decks then went back to ``trtol=50``, and at slow_1p08V_0C their figures moved by at most 0.002 dB and 0.007 mV against ``trtol=25`` (``signoff sim``, one corner each). Power and start-up stay at ``trtol=25``. The start-up bench's stop at typ_1p20V_27C has not been rerun, since CI runs that bench at slow_1p08V_0C alone.
+The held steps of the harness, in the entry "Time step too small named a harness pin", fixed the cause for every deck that uses the harness. In the clean-clone runs of commits 3ff3830 and c405cf3 all thirty trim runs gave their figures at ``trtol=50``. The tones, step, trim span and VCM kick decks then went back to ``trtol=50``, and at slow_1p08V_0C their figures moved by at most 0.002 dB and 0.007 mV against ``trtol=25`` (``signoff sim``, one corner each). In the next clean-clone run, of commit 7d5f818, the step bench stopped at fast_1p32V_105C on "timestep too small" at node vcm, 41.25 us in. That instant is on the -0.4 V plateau, 4.8 ns after CLK fell, where the ADC's clear switches dump the full-scale sample onto VCM while P2 rises. We have not found the cause, and the step bench is back at ``trtol=25``, where it has run at all three corners in every whole run. Power and start-up stay at ``trtol=25`` too. The start-up bench's stop at typ_1p20V_27C has not been rerun, since CI runs that bench at slow_1p08V_0C alone.
 
 Trimmed offset drifts at the fast corner
 ----------------------------------------
@@ -146,4 +146,4 @@ CI over its CPU budget
 
 The clean-clone runs of commits 3ff3830 and c405cf3 used 435.6 and 514.1 CPU-minutes against a budget of 400, and the thirty trim runs took 248 and 308 of them. A transient of the filter costs about 16 ms of CPU for each time point at typical, with 86 time points in each clock period, most of them on the clock and track edges. Each start spent about 2400 more time points, some 28 clock periods, in the harness's 0.2 ns holds over every P2 edge of the reset, and CI starts the filter about seventy times. The trim pins added 5% to the time points of a trim read with breakpoints of their own. The filter decks ran at ``trtol=25``, which cost 46% more than ``trtol=50`` on a 60 us typical transient (331 s against 226 s).
 
-The harness now holds the step over the first P2 edge and the three edges of the capture only. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with it (``signoff sim`` of a copy of the trim bench that stops each start at 3.5 us), and the VCM kick deck ran at all three corners. The trim pins change on the track's rising edge, where the harness already has a breakpoint, and the tones, step, trim span and VCM kick decks run at ``trtol=50``. A 50 ns step limit on the step bench saved no CPU and moved its DC gain by 0.002 dB, so it keeps 20 ns. The reads still wait 40 us after reset and 35 us after a code change and settle to 2% of an LSB, so the trim runs keep most of their cost.
+The harness now holds the step over the first P2 edge and the three edges of the capture only. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with it (``signoff sim`` of a copy of the trim bench that stops each start at 3.5 us), and the VCM kick deck ran at all three corners. The trim pins change on the track's rising edge, where the harness already has a breakpoint, and the tones, trim span and VCM kick decks run at ``trtol=50``. The step bench went back to ``trtol=25`` after it stopped at fast_1p32V_105C (see "Time step too small at trtol=50"). The probe's nominal LSB is now the median that the probes measured, 0.33 mV, which in that run's thirty trims would have left three third reads in place of seven. A 50 ns step limit on the step bench saved no CPU and moved its DC gain by 0.002 dB, so it keeps 20 ns. The reads still wait 40 us after reset and 35 us after a code change and settle to 2% of an LSB, so the trim runs keep most of their cost.

@@ -16,9 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # TRIM ARRAY
 CODE_LIMIT = 63
 # The drawn array's top-plate tabs add about a fifth to each unit, so the LSB as extracted is
-# 0.31 mV where the schematic gives 0.253 mV. The probe uses the drawn figure, and the settle
-# limit keeps the schematic's smaller one.
-NOMINAL_LSB = 0.31e-3  # input-referred, trim span of integrator 4 as extracted at typical
+# 0.31 mV over the whole span where the schematic gives 0.253 mV. The probes of the thirty CI
+# trim runs measured 0.307 to 0.390 mV over their few codes, with a median of 0.329 mV, and at
+# 0.31 mV seven of those runs missed their code and took a third read. The probe uses that
+# median, and the settle limit keeps the schematic's smaller LSB.
+NOMINAL_LSB = 0.33e-3  # input-referred, median of the probe reads with integrator 4 extracted
 SCHEMATIC_LSB = 0.253e-3
 DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0

@@ -79,8 +79,8 @@ def stub_variant(tmp_path, old, new):
 # SCHEDULE
 
 def test_planned_wait_grows_with_the_size_of_the_change():
-    # 63 codes ring at 0.173 x 19.5 mV per period at the change, which decays to 2.53 uV in 59.7 us.
-    assert planned_wait(63) == pytest.approx(59.73e-6, abs=0.02e-6)
+    # 63 codes ring at 0.173 x 20.8 mV per period at the change, which decays to 2.53 uV in 60.3 us.
+    assert planned_wait(63) == pytest.approx(60.25e-6, abs=0.02e-6)
     assert planned_wait(-63) == planned_wait(63)
     assert planned_wait(126) - planned_wait(63) == pytest.approx(RING_DECAY * math.log(2), rel=1e-9)
     assert planned_wait(1) == AFTER_CHANGE
@@ -353,7 +353,7 @@ def test_a_weak_array_takes_a_third_read_at_the_measured_code(tmp_path):
 
 
 def test_a_small_offset_probes_its_own_code(tmp_path):
-    # -0.5 mV is 1.61 nominal LSBs, so the probe is at 2, the measured LSB puts the code there too,
+    # -0.5 mV is 1.52 nominal LSBs, so the probe is at 2, the measured LSB puts the code there too,
     # and the probe read serves as the verify read.
     deck = stub_variant(tmp_path, "offset=3.8m", "offset=-0.5m")
     result = run_trim(tmp_path, deck=deck)
