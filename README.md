@@ -15,38 +15,43 @@ IBIAS --> bias network --> OTA bias lines, VCMI                 TRIM[5:0], TRIM_
 
 ## Results
 
-The table below is from the first landing, before the OTA was redesigned and integrator 4 was drawn, and is not updated yet. In the clean-clone run of commit c405cf3 (see CI cost) every row outside `signoff/pending` was met at its corners, with integrator 4 extracted and the other blocks from the schematic. offset_trimmed was met for all ten samples at all three corners, and offset_sigma_untrimmed read 1.37 mV at typ_1p20V_27C. Every figure below is from the schematic, simulated by ngspice with the kit's models at the corner of its column. The run is `make test` in a clean clone of the commit that added the ideal bench references (`.ci/run`, `signoff run signoff/kimladder.toml`, 48.6 minutes on 8 cores, verdict SIGNOFF OPEN).
+Every figure below is from one run, `.ci/run` in a clean clone of commit 83480dc (`make test`, which runs `signoff run` on both configurations in `signoff/`). ngspice simulated integrator 4 as extracted from its layout and every other block from its schematic, with the kit's models at the corner of each column. The filter's verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open, and integrator 4 alone gave SIGNOFF PASS, with zero DRC errors, an LVS match and its own row.
 
 | row | limit | typ_1p20V_27C | slow_1p08V_0C | fast_1p32V_105C |
 |---|---|---|---|---|
-| gain at 10 kHz (function, function_typical) | -0.5 to 0.5 dB | 0.067 dB | 0.033 dB | 0.082 dB |
-| -3 dB frequency | 48.5 to 51.5 kHz | 49.90 kHz | 49.85 kHz | 49.95 kHz |
-| DC gain, +/-0.1 V step | -0.2 to 0.2 dB | 0.069 dB | 0.034 dB | 0.084 dB |
-| DC gain, +/-0.4 V step (own row) | -0.2 to 0.2 dB | 0.054 dB | 0.019 dB | 0.056 dB |
-| attenuation at 200 kHz | at least 44 dB | 48.07 dB | 48.33 dB | 47.85 dB |
-| 1.98 MHz against its 20 kHz alias | at least 10 dB | 14.09 dB | 15.12 dB | 13.08 dB |
-| trim span, smaller of codes +63 and -63 (own row) | at least 12 mV | 15.95 mV | 15.88 mV | 16.02 mV |
-| offset after trim, ten mismatch samples | at most 2.0 mV | 0.11 mV worst of 8 | 0.42 mV worst of 7 | 2.78 mV worst of 7, missed |
-| power | at most 1.6 mW | 0.365 mW | | |
-| phase margin, integrators 1 to 4 | at least 60 deg | | 96.9, 104.2, 100.8, 97.9 deg | |
-| gain margin, integrators 1 to 4 (own rows) | at least 10 dB | | 19.3, 19.1, 19.4, 19.5 dB | |
+| gain at 10 kHz (function, function_typical) | -0.5 to 0.5 dB | 0.079 dB | 0.050 dB | 0.096 dB |
+| -3 dB frequency | 48.5 to 51.5 kHz | 50.03 kHz | 49.96 kHz | 50.10 kHz |
+| DC gain, +/-0.1 V step | -0.2 to 0.2 dB | 0.081 dB | 0.050 dB | 0.097 dB |
+| DC gain, +/-0.4 V step (own row) | -0.2 to 0.2 dB | 0.060 dB | 0.034 dB | 0.073 dB |
+| attenuation at 200 kHz | at least 44 dB | 48.05 dB | 48.29 dB | 47.82 dB |
+| 1.98 MHz against its 20 kHz alias | at least 10 dB | 14.07 dB | 15.08 dB | 13.07 dB |
+| offset after trim, worst of ten mismatch samples | at most 2.0 mV | 0.152 mV | 0.271 mV | 0.752 mV |
+| untrimmed offset, sigma of ten samples (stretch) | at most 2.0 mV | 1.366 mV | | |
+| offset budget, Pelgrom sigma at the filter input (own row) | at most 2.0 mV | 1.745 mV | 1.760 mV | 1.755 mV |
+| trim span, smaller of codes +63 and -63 (own row) | at least 12 mV | 19.30 mV | 18.87 mV | 19.77 mV |
+| power | at most 1.6 mW | 0.359 mW | | |
+| OTA saturation margin, smallest over integrators 1 to 3 (own row) | at least 10 mV | 66.3 mV | 76.3 mV | 20.4 mV |
+| OTA gain over the output swing (own row) | at least 60 dB | | 74.9 dB | |
+| phase margin, integrators 1 to 4 | at least 60 deg | | 76.8, 80.4, 78.7, 78.7 deg | |
+| gain margin, integrators 1 to 4 (own rows) | at least 10 dB | | 17.6, 17.5, 17.6, 18.2 dB | |
+| common-mode phase margin, integrators 1 to 4 (own rows) | at least 60 deg | | 96.2, 97.6, 96.8, 94.1 deg | |
 | common-mode start-up, worst of three starts | at most 10 us | | 2.25 us | |
+| VCM deviation at its pin before track falls, 0.4 V input (own row) | at most 100 uV | 6.2 uV | 11.2 uV | 4.4 uV |
 | switch R_on times 1 pF (own row) | at most 15 ns | | 7.74 ns | |
 | phase non-overlap (own row) | at least 2 ns | 3.69 ns | 5.21 ns | 2.90 ns |
 | early-phase lead (own row) | at least 0.3 ns | 1.56 ns | 2.23 ns | 1.24 ns |
 | phase window (own row) | at least 210 ns | 245.3 ns | 243.1 ns | 246.4 ns |
+| integrator 4 settling error, extracted, alone (own row) | at most 0.1% | | 0.00004% | |
 
-The offset row is missed and stands in `signoff/pending`. At fast_1p32V_105C sample 1 trimmed to 0.1 mV at 27 C and read 2.78 mV at 105 C, so part of the untrimmed offset moves with temperature. Of the thirty trim runs, eight gave no figure. Four stopped on "timestep too small" and four failed the procedure's own check that a read moves less than 2% of an LSB a clock period. The untrimmed offsets of the nine typical samples that ran spread from -9.4 to +10.4 mV, far above the 2 mV sigma of the stretch row. The noise, model agreement, SFDR, logic and flow rows have no bench yet, because the z-domain model and the phase generator in SystemVerilog are not built.
+All thirty trim runs gave their figures. `doc/offset_seeds.rst` tables each seed's untrimmed offset, code and trimmed offset at every corner, and `doc/offset_budget.rst` each OTA device's share of the offset budget, both generated from this run. The trimmed offset is largest at fast_1p32V_105C, where the reads are taken at 105 C and 1.32 V after a trim at 27 C and 1.2 V.
 
-Outside CI we ran the benches at the corners that no row asks for. Power reads 0.426 mW at fast_1p32V_105C, start-up settles in 2.25 us at fast_1p32V_105C, and the stability and switch benches pass at all three corners. Power at slow_1p08V_0C and start-up at typ_1p20V_27C stopped on "timestep too small" and gave no figure.
-
-The filter costs 4.2 s of CPU for each simulated microsecond at typical with the filter benches' `trtol=25` (tones at typ_1p20V_27C, 142.2 us in 600 s on one thread, `signoff sim signoff/kimladder.toml tones`), and 2.9 s with the trim reads' `trtol=50` (the same bench in the first whole run). The thirty trim runs take three quarters of the CI time, so CI runs above its 30-minute aim.
+The noise, model agreement, logic and flow rows have no bench yet, because the z-domain model and the phase generator in SystemVerilog are not built, and the SFDR stretch row is not measured for the same reason. These rows stand in `signoff/pending`, together with the parts not built yet and three cases missed outside CI (`make crossings` and two short runs), each with its reason.
 
 ## CI cost
 
-A clean clone of commit c405cf3 ran `.ci/run` with an empty HOME in 1 h 13 min of wall time on 8 cores and 514.1 CPU-minutes (30,748 s user and 99 s system, `/usr/bin/time` of `.ci/run`). It was green. `signoff run` gave SIGNOFF OPEN for the filter, with only the rows of `signoff/pending` open, and SIGNOFF PASS for integrator 4 as drawn. The cost is over the 400 CPU-minute budget and far over the 240 aim, and cutting it is open.
+The run above took 54 min of wall time on 8 cores and 386.0 CPU-minutes (23,088 s user and 73 s system, `/usr/bin/time` of `.ci/run`), under the 400 CPU-minute budget and above the 240 aim. Measured from its run folders, the thirty trim runs took 231 of those minutes, the step bench 72, the tones bench 33, the trim span bench 27, and start-up, power and VCM kick 7, 7 and 5.
 
-An earlier clean clone of commit 3ff3830, with the same benches, used 435.6 CPU-minutes in 1 h 02 min. Measured from its run folders, the trim runs took about 248 of those minutes, the step bench 69, the trim span bench 49 and the tones bench 45. The two runs differ by 18% with the same work, so the CPU time of a loaded machine is noisy. Short runs of the trim with a 25 ns step limit agreed within 0.2 uV and saved 28%, and that limit is in both runs. The filter decks at the project's `trtol=50` have not been measured yet.
+The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. Clean clones of commits 3ff3830 and c405cf3, before the cuts that `doc/failures.rst` records under "CI over its CPU budget", used 435.6 and 514.1 CPU-minutes for the same work. Those two runs differ by 18%, so the CPU time of this machine is noisy, and the margin under the budget is smaller than that noise.
 
 ## Set-up
 
@@ -68,8 +73,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | CLK | input | 2 MHz clock, 45 to 55% duty |
 | RST_N | input | low holds the filter in reset, synchronised release with P1 first |
 | IBIAS | input | 10 uA sourced into the macro |
-| VCM | input | 0.60 V common mode from the ADC |
-| VREFP, VREFN | input | trim reference, 50 mV apart and centred on VCM |
+| VCM | input | 0.60 V common mode from the ADC, through at most 200 ohm, decoupled by 10 pF on the macro |
+| VREFP, VREFN | input | trim reference, 50 mV apart and centred on VCM, each through at most 200 ohm, decoupled by 1 pF on the macro |
 | TRIM[5:0], TRIM_SIGN | input | static trim code, TRIM_SIGN high for negative codes |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -79,10 +84,15 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `circuit/ladder.py`, `circuit/kl_ladder.txt` | ladder synthesis and its generated capacitor table |
 | `circuit/kl_*.spice` | one block a file, hand-written subcircuits |
+| `layout/kl_integrator4.py`, `layout/geometry.py` | the klayout.db script that draws integrator 4, with its latch-up and wide-line checks |
 | `benches/` | ngspice decks, and `harness.spice` with the source, clock, references and ADC load that every filter bench shares |
-| `kimladder/` | measurement code (tones, step, start-up) and the production trim procedure |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `kimladder/` | measurement code (tones, step, start-up, headroom), the production trim procedure, the offset budget and the crossings runner |
+| `signoff/` | sign-off configurations of the filter and of integrator 4, the locked limits and the pending list |
+| `tests/` | pytest of the measurement code, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/design_review.rst`, `doc/failures.rst` | review findings with their coverage, and design failures with cause and fix |
+| `doc/ota.rst`, `doc/crossings.rst` | the OTA's offset design, and the record of `make crossings` |
+| `doc/offset_seeds.rst`, `doc/offset_budget.rst` | tables generated from a CI run by `doc/offset_seeds.py` and `python3 -m kimladder.offset_budget --table` |
+| `doc/kl_integrator4_layout.png` | the layout of integrator 4 |
 
 ## Design notes
 
@@ -91,5 +101,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 - The input branch is raised once, by 0.97%, for the charge that it draws through the 5 kOhm source and the 1 kOhm prefilter resistor.
 - Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
-- The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code.
+- The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code on the schematic. The drawn array's top-plate tabs raise it to about 0.31 mV over the whole span as extracted, and the trim probes read 0.31 to 0.39 mV over their few codes.
 - The project's simulator setting is `method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim reads and the tones, trim span and VCM kick decks use. The step, power and start-up decks tighten it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge.
