@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # TRIM ARRAY
 CODE_LIMIT = 63
 # The drawn array's top-plate tabs add about a fifth to each unit, so the LSB as extracted is
-# 0.31 mV over the whole span where the schematic gives 0.253 mV. The probes of the thirty CI
-# trim runs measured 0.307 to 0.390 mV over their few codes, with a median of 0.329 mV, and at
-# 0.31 mV seven of those runs missed their code and took a third read. The probe uses that
-# median, and the settle limit keeps the schematic's smaller LSB.
+# 0.31 mV over the whole span where the schematic gives 0.253 mV. The probes of the thirty trim
+# runs in the clean-clone CI run of commit 7d5f818 measured 0.307 to 0.390 mV over their few
+# codes, with a median of 0.329 mV, and at 0.31 mV seven of those runs missed their code and took
+# a third read. The probe uses that median, and the settle limit keeps the schematic's LSB.
 NOMINAL_LSB = 0.33e-3  # input-referred, median of the probe reads with integrator 4 extracted
 SCHEMATIC_LSB = 0.253e-3
 DC_GAIN = 1.0  # nominal, 0 dB
@@ -47,7 +47,7 @@ CLOCK_PERIOD = 500e-9
 # its change slots already in the pin waveforms, and a code change only rewrites their levels.
 PINS = ("vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4", "vtrim5", "vtrimsign")
 # A slot shares the rising edge of the ADC's track in the harness, so the pins add no breakpoints
-# of their own, where a slot mid P1 added 5% to the time points. P2 has fallen by then at every
+# of their own, where a slot mid P1 added 5% to the time points. P2 has fallen by then at each
 # of the three corners, so the trim array's right plates are off integrator 4 while its left
 # plates move.
 SLOT_PERIOD = 1e-6
