@@ -60,7 +60,7 @@ Time step too small at trtol=50
 
 The first whole run used ``trtol=50`` for every bench. Two of the three step runs, one trim span run and two trim runs stopped on "timestep too small", at nodes vcm, rst_n and, once vcm was fixed, ibias. Pin capacitance on CLK and RST_N and ideal VCM and reference sources at the pins fixed the trim samples that had failed, but the step bench still stopped at another node. The filter decks now tighten the time step to ``trtol=25``, where the tones and step benches had run at all three corners, and the trim reads keep ``trtol=50`` to fit the thirty trim runs into the CI time. In the last whole run four of those thirty still stopped on it, so the offset row has fewer samples than it needs. Outside CI, the power bench at slow_1p08V_0C (node ibias) and the startup bench at typ_1p20V_27C (node vcm of the supply-ramp start) also stopped on it at ``trtol=25``.
 
-The held steps of the harness, in the entry "Time step too small named a harness pin", fixed the cause for every deck that uses the harness. In the clean-clone runs of commits 3ff3830 and c405cf3 all thirty trim runs gave their figures at ``trtol=50``. The tones, step, trim span and VCM kick decks then went back to ``trtol=50``, and at slow_1p08V_0C their figures moved by at most 0.002 dB and 0.007 mV against ``trtol=25`` (``signoff sim``, one corner each). In the next clean-clone run, of commit 7d5f818, the step bench stopped at fast_1p32V_105C on "timestep too small" at node vcm, 41.25 us in. That instant is on the -0.4 V plateau, 4.8 ns after CLK fell, where the ADC's clear switches dump the full-scale sample onto VCM while P2 rises. We have not found the cause, and the step bench is back at ``trtol=25``, where it has run at all three corners in every whole run. Power and start-up stay at ``trtol=25`` too. The start-up bench's stop at typ_1p20V_27C has not been rerun, since CI runs that bench at slow_1p08V_0C alone.
+The held steps of the harness, in the entry "Time step too small named a harness pin", fixed the stops around the reset release. In the clean-clone runs of commits 3ff3830 and c405cf3 all thirty trim runs gave their figures at ``trtol=50``. The tones, step, trim span and VCM kick decks then went back to ``trtol=50``, and at slow_1p08V_0C their figures moved by at most 0.002 dB and 0.007 mV against ``trtol=25`` (``signoff sim``, one corner each). In the next clean-clone run, of commit 7d5f818, the step bench stopped at fast_1p32V_105C on "timestep too small" at node vcm, 41.25 us in. That instant is on the -0.4 V plateau, 4.8 ns after CLK fell, where the ADC's clear switches dump the full-scale sample onto VCM while P2 rises. We have not found the cause, and the step bench is back at ``trtol=25``, where it has run at all three corners in every whole run. Power and start-up stay at ``trtol=25`` too. The start-up bench's stop at typ_1p20V_27C has not been rerun, since CI runs that bench at slow_1p08V_0C alone.
 
 Trimmed offset drifts at the fast corner
 ----------------------------------------
