@@ -146,4 +146,4 @@ CI over its CPU budget
 
 The clean-clone runs of commits 3ff3830 and c405cf3 used 435.6 and 514.1 CPU-minutes against a budget of 400, and the thirty trim runs took 248 and 308 of them. A transient of the filter costs about 16 ms of CPU for each time point at typical, with 86 time points in each clock period, most of them on the clock and track edges. Each start spent about 2400 more time points, some 28 clock periods, in the harness's 0.2 ns holds over every P2 edge of the reset, and CI starts the filter about seventy times. The trim pins added 5% to the time points of a trim read with breakpoints of their own. The filter decks ran at ``trtol=25``, which cost 46% more than ``trtol=50`` on a 60 us typical transient (331 s against 226 s).
 
-The harness now holds the step over the first P2 edge and the three edges of the capture only. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with it (``signoff sim`` of a copy of the trim bench that stops each start at 3.5 us), and the VCM kick deck ran at all three corners. The trim pins change on the track's rising edge, where the harness already has a breakpoint, and the tones, trim span and VCM kick decks run at ``trtol=50``. The step bench went back to ``trtol=25`` after it stopped at fast_1p32V_105C (see "Time step too small at trtol=50"). The probe's nominal LSB is now the median that the probes measured, 0.33 mV, which in that run's thirty trims would have left three third reads in place of seven. A 50 ns step limit on the step bench saved no CPU and moved its DC gain by 0.002 dB, so it keeps 20 ns. The reads still wait 40 us after reset and 35 us after a code change and settle to 2% of an LSB, so the trim runs keep most of their cost. The clean-clone run of commit 83480dc used 386.0 CPU-minutes, of which the trim runs took 231 and the step bench 72. Two of its thirty trim runs took a third read.
+The harness now holds the step over the first P2 edge and the three edges of the capture only. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with it (``signoff sim`` of a copy of the trim bench that stops each start at 3.5 us), and the VCM kick deck ran at all three corners. The trim pins change on the track's rising edge, where the harness already has a breakpoint, and the tones, trim span and VCM kick decks run at ``trtol=50``. The step bench went back to ``trtol=25`` after it stopped at fast_1p32V_105C (see "Time step too small at trtol=50"). The probe's nominal LSB is now the median that the probes measured, 0.33 mV, which in that run's thirty trims would have left three third reads in place of seven. A 50 ns step limit on the step bench saved no CPU and moved its DC gain by 0.002 dB, so it keeps 20 ns. The reads still wait 40 us after reset and 35 us after a code change and settle to 2% of an LSB, so the trim runs keep most of their cost. The clean-clone run of commit 83480dc used 386.0 CPU-minutes, of which the trim runs took 231 and the step bench 72. Two of its thirty trim runs took a third read. A second clean clone, of commit 0b413bf, ran the same work to the same figures in 405.4 CPU-minutes, so the budget is still missed in some runs. The step bench at ``trtol=25`` and the trim reads' fixed waits are what remain to cut.

@@ -49,9 +49,11 @@ The noise, model agreement, logic and flow rows have no bench yet, because the z
 
 ## CI cost
 
-The run above took 54 min of wall time on 8 cores and 386.0 CPU-minutes (23,088 s user and 73 s system, `/usr/bin/time` of `.ci/run`), under the 400 CPU-minute budget and above the 240 aim. Measured from its run folders, the thirty trim runs took 231 of those minutes, the step bench 72, the tones bench 33, the trim span bench 27, and start-up, power and VCM kick 7, 7 and 5.
+The run above took 54 min of wall time on 8 cores and 386.0 CPU-minutes (23,088 s user and 73 s system, `/usr/bin/time` of `.ci/run`). Measured from its run folders, the thirty trim runs took 231 of those minutes, the step bench 72, the tones bench 33, the trim span bench 27, and start-up, power and VCM kick 7, 7 and 5.
 
-The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. Clean clones of commits 3ff3830 and c405cf3, before the cuts that `doc/failures.rst` records under "CI over its CPU budget", used 435.6 and 514.1 CPU-minutes for the same work. Those two runs differ by 18%, so the CPU time of this machine is noisy, and the margin under the budget is smaller than that noise.
+A later clean clone of commit 0b413bf, which changes only comments against 83480dc, gave the same figures and the same verdicts in 57 min and 405.4 CPU-minutes (24,249 s user and 75 s system). That is over the 400 CPU-minute budget, and both runs are far over the 240 aim. The budget is therefore not met reliably.
+
+The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. Clean clones of commits 3ff3830 and c405cf3, before the cuts that `doc/failures.rst` records under "CI over its CPU budget", used 435.6 and 514.1 CPU-minutes for the same work. The same work has now varied by 18% and by 5% between runs, so the CPU time of this machine is noisy.
 
 ## Set-up
 
