@@ -35,14 +35,15 @@ cpin_rst rst_n 0 100f
 * takes tens of picoseconds. Where the solver reached a P2 edge with a step near 1 ns, a
 * slow_1p08V_0C sample failed at the first edge, 0.26 us in, and stopped on "timestep too small"
 * at rst_n, and without a hold over the 2.5 us edge the release came one edge early. These sources
-* drive nothing, and their corners hold the step at 0.2 ns over the first P2 edge and over the
-* three edges of the capture, from 1 to 6.6 ns after CLK rises and from 1 to 13 ns after it falls.
-* Holding every P2 edge of the reset as well took 3151 time points over the first 4 us of a
-* typical sample, against 1719 with these four.
-vguard1 guard1 0 pulse(0 1 251n 0.2n 0.2n 0.2n 0.8n 15)
-vguard9 guard9 0 pulse(0 1 2251n 0.2n 0.2n 0.2n 0.8n 15)
-vguard10 guard10 0 pulse(0 1 2501n 0.2n 0.2n 0.2n 0.8n 7)
-vguard11 guard11 0 pulse(0 1 2751n 0.2n 0.2n 0.2n 0.8n 15)
+* drive nothing, and their corners hold the step at 0.27 ns or less over the first P2 edge and
+* over the three edges of the capture, from 1 to 6.5 ns after CLK rises and from 1 to 12.5 ns
+* after it falls. After each corner ngspice restarts at a tenth of the gap to the next one, so
+* corners every 0.5 ns took 1163 time points over the first 4 us of a typical sample, where
+* corners every 0.2 ns held the step at 0.11 ns and took 1730.
+vguard1 guard1 0 pulse(0 1 251n 0.5n 0.5n 0.5n 2n 6)
+vguard9 guard9 0 pulse(0 1 2251n 0.5n 0.5n 0.5n 2n 6)
+vguard10 guard10 0 pulse(0 1 2501n 0.5n 0.5n 0.5n 2n 3)
+vguard11 guard11 0 pulse(0 1 2751n 0.5n 0.5n 0.5n 2n 6)
 
 * TRIM PINS
 * trim_code runs from -63 to 63, and a negative code sets TRIM_SIGN. The pins are PWL sources so

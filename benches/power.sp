@@ -1,9 +1,5 @@
 kimladder power
 
-* Power and start-up stay at trtol=25, where every whole run has passed them. They cost little,
-* and the start-up bench has its own fixture without the harness's held steps.
-.option trtol=25
-
 .include $ROOT/circuit/kl_integrator1.spice
 .include $ROOT/circuit/kl_integrator2.spice
 .include $ROOT/circuit/kl_integrator3.spice

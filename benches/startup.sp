@@ -1,7 +1,7 @@
 kimladder startup
 
-* Power and start-up stay at trtol=25, where every whole run has passed them. They cost little,
-* and the start-up bench has its own fixture without the harness's held steps.
+* The start-up bench stays at trtol=25, where every whole run has passed it. It costs little, and
+* it has its own fixture without the harness's held steps.
 .option trtol=25
 
 .include $ROOT/circuit/kl_integrator1.spice

@@ -1,9 +1,9 @@
 kimladder step
 
-* The step bench stays at trtol=25. At the project setting of 50 it stopped at fast_1p32V_105C
-* on "timestep too small" 41.25 us in, on the -0.4 V plateau, 4.8 ns after CLK fell, where the
-* ADC's clear and P2 switch together.
-.option trtol=25
+* The step bench runs at the project's trtol=50. With the reset holds on 0.2 ns corners it
+* stopped at fast_1p32V_105C on "timestep too small" 41.25 us in, where the ADC's clear and P2
+* switch together, and it ran at trtol=25 until the holds moved to 0.5 ns corners. The cause of
+* that stop was not found, so a change to the harness can bring it back.
 
 .include $ROOT/circuit/kl_integrator1.spice
 .include $ROOT/circuit/kl_integrator2.spice

@@ -62,6 +62,8 @@ The first whole run used ``trtol=50`` for every bench. Two of the three step run
 
 The held steps of the harness, in the entry "Time step too small named a harness pin", fixed the stops around the reset release. In the clean-clone runs of commits 3ff3830 and c405cf3 all thirty trim runs gave their figures at ``trtol=50``. The tones, step, trim span and VCM kick decks then went back to ``trtol=50``, and at slow_1p08V_0C their figures moved by at most 0.002 dB and 0.007 mV against ``trtol=25`` (``signoff sim``, one corner each). In the next clean-clone run, of commit 7d5f818, the step bench stopped at fast_1p32V_105C on "timestep too small" at node vcm, 41.25 us in. That instant is on the -0.4 V plateau, 4.8 ns after CLK fell, where the ADC's clear switches dump the full-scale sample onto VCM while P2 rises. We have not found the cause, and the step bench is back at ``trtol=25``, where it has run at all three corners in every whole run. Power and start-up stay at ``trtol=25`` too. The start-up bench's stop at typ_1p20V_27C has not been rerun, since CI runs that bench at slow_1p08V_0C alone.
 
+We reran that fast_1p32V_105C step run at ``trtol=50`` with ``signoff sim`` and it stopped at the same instant, so the stop is repeatable. All node voltages saved over the last 55 ns showed P1 falling from 1.32 to 0.08 V in one 0.7 ns step, and then the gap chain's buffer output (``feedback1``) falling from 1.32 to 0.64 V in one 0.6 ns step, 4.8 ns after CLK fell. From that half-switched state no step down to 2.5e-20 s converged. The loose truncation tolerance lets the solver cross a gate's edge in a single step. Once the harness held the reset edges on 0.5 ns corners (see "CI over its CPU budget"), the step deck ran through at ``trtol=50`` at all three corners, with its DC gain and its full-scale gain each within 0.001 dB of the ``trtol=25`` figures of the clean-clone run of commit 0b413bf. The power deck also ran at all three corners at ``trtol=50``, and both decks now use it. This moves the solver's step sequence rather than removing the cause, so a later change to the harness or the phase generator can bring the stop back. The start-up bench stays at ``trtol=25``.
+
 Trimmed offset drifts at the fast corner
 ----------------------------------------
 
@@ -147,3 +149,12 @@ CI over its CPU budget
 The clean-clone runs of commits 3ff3830 and c405cf3 used 435.6 and 514.1 CPU-minutes against a budget of 400, and the thirty trim runs took 248 and 308 of them. A transient of the filter costs about 16 ms of CPU for each time point at typical, with 86 time points in each clock period, most of them on the clock and track edges. Each start spent about 2400 more time points, some 28 clock periods, in the harness's 0.2 ns holds over every P2 edge of the reset, and CI starts the filter about seventy times. The trim pins added 5% to the time points of a trim read with breakpoints of their own. The filter decks ran at ``trtol=25``, which cost 46% more than ``trtol=50`` on a 60 us typical transient (331 s against 226 s).
 
 The harness now holds the step over the first P2 edge and the three edges of the capture only. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with it (``signoff sim`` of a copy of the trim bench that stops each start at 3.5 us), and the VCM kick deck ran at all three corners. The trim pins change on the track's rising edge, where the harness already has a breakpoint, and the tones, trim span and VCM kick decks run at ``trtol=50``. The step bench went back to ``trtol=25`` after it stopped at fast_1p32V_105C (see "Time step too small at trtol=50"). The probe's nominal LSB is now the median that the probes measured, 0.33 mV, which in that run's thirty trims would have left three third reads in place of seven. A 50 ns step limit on the step bench saved no CPU and moved its DC gain by 0.002 dB, so it keeps 20 ns. The reads still wait 40 us after reset and 35 us after a code change and settle to 2% of an LSB, so the trim runs keep most of their cost. The clean-clone run of commit 83480dc used 386.0 CPU-minutes, of which the trim runs took 231 and the step bench 72. Two of its thirty trim runs took a third read. A second clean clone, of commit 0b413bf, ran the same work to the same figures in 405.4 CPU-minutes, so the budget is still missed in some runs. The step bench at ``trtol=25`` and the trim reads' fixed waits are what remain to cut.
+
+A profile of 10 us of a typical trim transient (plain ngspice, ``rusage``) put 83% of the CPU in loading the matrix, about four Newton iterations a time point over 585 PSP transistors. Integrator 4 as extracted has 207 of them, because each drawn finger is its own device. Its OTA's tail, input pair and folding sinks are 60 devices there, against 5 multi-finger devices in the schematic. The reset synchroniser's two flops have 64. Neither can shrink without changing the layout or the design, so we tried the solver's settings and the bench timing, each on two typical trim samples with ``signoff sim``.
+
+- ``chgtol=1e-13`` cut the time points by 12%, but moved the untrimmed reads by 51 and 59 uV and lengthened the two runs from 80 and 84 us to 111 and 151 us, because the reads needed more settle extensions.
+- A 100 ns step limit on the trim reads moved them by 38 and 52 uV and lengthened the runs to 106 and 127 us, for the same reason. The reads keep 25 ns.
+- Moving the track's rising edge onto the clock's saved 2.6% of the time points and would move the ADC's kick into the phase change, so we kept the timing.
+- The trim span deck read in one transient, 35 us after each code change, gave a span of 18.70 mV at typical against 19.30 mV from three reset starts. The ringing of a 63-code change is still 2% of the shift at 35 us, so the deck keeps its three starts.
+
+What we kept is the harness's holds on 0.5 ns corners in place of 0.2 ns, which cuts a third of the time points of every start. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with them (``signoff sim`` of a copy of the trim bench that stops each start at 4.5 us, at all three corners). The step and power decks then ran through at ``trtol=50`` at all three corners (see "Time step too small at trtol=50"). Run alone, the three step runs took 43.8 CPU-minutes, where the step bench took 77.2 in the clean-clone run of commit 0b413bf.
