@@ -152,9 +152,9 @@ The harness now holds the step over the first P2 edge and the three edges of the
 
 A profile of 10 us of a typical trim transient (plain ngspice, ``rusage``) put 83% of the CPU in loading the matrix, about four Newton iterations a time point over 585 PSP transistors. Integrator 4 as extracted has 207 of them, because each drawn finger is its own device. Its OTA's tail, input pair and folding sinks are 60 devices there, against 5 multi-finger devices in the schematic. The reset synchroniser's two flops have 64. Neither can shrink without changing the layout or the design, so we tried the solver's settings and the bench timing, each on two typical trim samples with ``signoff sim``.
 
-- ``chgtol=1e-13`` cut the time points by 12%, but moved the untrimmed reads by 51 and 59 uV and lengthened the two runs from 80 and 84 us to 111 and 151 us, because the reads needed more settle extensions.
-- A 100 ns step limit on the trim reads moved them by 38 and 52 uV and lengthened the runs to 106 and 127 us, for the same reason. The reads keep 25 ns.
-- Moving the track's rising edge onto the clock's saved 2.6% of the time points and would move the ADC's kick into the phase change, so we kept the timing.
+- A 100 ns step limit on the trim reads, in place of 25 ns, moved the untrimmed reads by 38 and 52 uV and lengthened the two runs from 80 and 84 us to 106 and 127 us, because the reads needed more settle extensions. The reads keep 25 ns.
+- ``chgtol=1e-13`` on top of that limit cut the time points of a 14 us profile by a further 12%, but the two runs then moved by 51 and 59 uV and lasted 111 and 151 us.
+- Moving the track's rising edge onto the clock's saved 2.6% of the time points of the same profile and would move the ADC's kick into the phase change, so we kept the timing.
 - The trim span deck read in one transient, 35 us after each code change, gave a span of 18.70 mV at typical against 19.30 mV from three reset starts. The ringing of a 63-code change is still 2% of the shift at 35 us, so the deck keeps its three starts.
 
 What we kept is the harness's holds on 0.5 ns corners in place of 0.2 ns, which cuts a third of the time points of every start. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with them (``signoff sim`` of a copy of the trim bench that stops each start at 4.5 us, at all three corners). The step and power decks then ran through at ``trtol=50`` at all three corners (see "Time step too small at trtol=50"). Run alone, the three step runs took 43.8 CPU-minutes, where the step bench took 77.2 in the clean-clone run of commit 0b413bf. The clean-clone run of commit ed03930 used 381.1 CPU-minutes, with 48 for the step bench, and gave the same figures within 0.001 dB in gain, 0.005 mV in offset and 0.4% in power. Its unchanged start-up bench took 10% more CPU than in the run of 0b413bf, so the trim runs, at 244 CPU-minutes, did not show the saving of their starts.
