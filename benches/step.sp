@@ -1,9 +1,10 @@
 kimladder step
 
 * The step bench runs at the project's trtol=50. With the reset holds on 0.2 ns corners it
-* stopped at fast_1p32V_105C on "timestep too small" 41.25 us in, where the ADC's clear and P2
-* switch together, and it ran at trtol=25 until the holds moved to 0.5 ns corners. The cause of
-* that stop was not found, so a change to the harness can bring it back.
+* stopped at fast_1p32V_105C on "timestep too small" 41.25 us in, after the solver had crossed a
+* gate edge of the phase generator in one step, and it ran at trtol=25 until the holds moved to
+* 0.5 ns corners. The holds only moved the step sequence, so a change to the harness or the
+* phase generator can bring the stop back.
 
 .include $ROOT/circuit/kl_integrator1.spice
 .include $ROOT/circuit/kl_integrator2.spice
