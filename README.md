@@ -53,6 +53,8 @@ The run above took 52.5 min of wall time on 8 cores and 381.1 CPU-minutes (22,78
 
 The same work has varied by 5% to 18% in CPU time between runs on this machine. The start-up bench, which this commit leaves as it was, took 10% more CPU here than in the clean-clone run of commit 0b413bf (405.4 CPU-minutes). Against that run, the step bench fell from 77 to 48 CPU-minutes at `trtol=50`, and the reset holds on 0.5 ns corners cut a third of the time points of every start. By that measure this run was on the slow side, and it left a margin of 5% under the budget.
 
+A second clean clone, of commit 9760a04, which changes only comments and documents against ed03930, was green in 50.0 min and 364.9 CPU-minutes (21,816 s user and 76 s system).
+
 The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. `doc/failures.rst` records under "CI over its CPU budget" what we cut, and the solver settings that we tried and left because they moved the trim reads.
 
 ## Set-up
