@@ -387,13 +387,13 @@ def trim(session, temperature, vdd):
 
 # COMMAND
 
-def session_netlist(deck, header, netlist):
+def session_netlist(deck, header, netlist, title=TITLE):
     lines = deck.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT")).splitlines()
     while lines and lines[-1].strip().lower() in ("", ".end"):
         lines.pop()
     if not any(line.strip() for line in lines):
         raise ValueError("the deck is empty")
-    return "\n".join([TITLE, f".include {header}", f".include {netlist}", *lines, ".end"]) + "\n"
+    return "\n".join([title, f".include {header}", f".include {netlist}", *lines, ".end"]) + "\n"
 
 
 def existing_file(value, what):

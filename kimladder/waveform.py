@@ -11,7 +11,7 @@ FIGURE_LINE = re.compile(
 )
 
 
-def read_wrdata(path, names=()):
+def read_wrdata(path, names=(), scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     try:
@@ -24,8 +24,8 @@ def read_wrdata(path, names=()):
         raise ValueError(f"{path}: empty file")
 
     header = lines[0].split()
-    if header[0] != "time":
-        raise ValueError(f"{path}: first column is '{header[0]}', expected 'time'")
+    if header[0] != scale:
+        raise ValueError(f"{path}: first column is '{header[0]}', expected '{scale}'")
     if len(set(header)) != len(header):
         raise ValueError(f"{path}: repeated column names {header}")
 
@@ -45,7 +45,7 @@ def read_wrdata(path, names=()):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite values")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise ValueError(f"{path}: time goes backwards")
+        raise ValueError(f"{path}: {scale} goes backwards")
 
     data = {name: table[:, column] for column, name in enumerate(header)}
     missing = [name for name in names if name not in data]
