@@ -14,7 +14,7 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-typical:
+typical: layout
 	signoff sim signoff/kimladder.toml tones --corner $(CORNER)
 
 # Integrator 4 as drawn, with its own latch-up and wide-line checks.

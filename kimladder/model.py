@@ -329,7 +329,7 @@ def amplifier_density(model, k, freqs):
     freqs = np.asarray(freqs, dtype=float)
     closed_loop = 1 / (2 * math.pi * time_constant(model, k))
     folded = amplifier.noise_white * math.pi * closed_loop / F_CLOCK
-    flicker = amplifier.noise_flicker / freqs
+    flicker = amplifier.noise_flicker / np.maximum(freqs, 1.0)
     return folded + flicker
 
 
