@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_27C
 
-.PHONY: test pytest signoff typical ladder crossings layout
+.PHONY: test pytest signoff typical ladder crossings layout routed plots
 
 test: layout pytest signoff
 
@@ -28,3 +28,14 @@ ladder:
 # takes about an hour on two cores and rewrites doc/crossings.rst.
 crossings:
 	python3 -m kimladder.crossings
+
+# The phase generator through the kit's OpenROAD flow, then its routed netlist with wire
+# capacitance, which circuit/kl_phases_routed.spice holds.
+routed:
+	python3 -m kimladder.flow --work build/flow
+	python3 flow/routed_netlist.py --pdk-root $$PDK_ROOT
+
+# The datasheet's plots from the out folder of a whole signoff run of signoff/kimladder.toml.
+RUN ?= build/signoff/kimladder
+plots:
+	python3 doc/plots.py --run $(RUN)

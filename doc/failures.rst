@@ -158,3 +158,18 @@ A profile of 10 us of a typical trim transient (plain ngspice, ``rusage``) put 8
 - The trim span deck read in one transient, 35 us after each code change, gave a span of 18.70 mV at typical against 19.30 mV from three reset starts. The ringing of a 63-code change is still 2% of the shift at 35 us, so the deck keeps its three starts.
 
 What we kept is the harness's holds on 0.5 ns corners in place of 0.2 ns, which cuts a third of the time points of every start. All fifty starts of the thirty trim runs released on the P2 edge at 2.76 us with them (``signoff sim`` of a copy of the trim bench that stops each start at 4.5 us, at all three corners). The step and power decks then ran through at ``trtol=50`` at all three corners (see "Time step too small at trtol=50"). Run alone, the three step runs took 43.8 CPU-minutes, where the step bench took 77.2 in the clean-clone run of commit 0b413bf. The clean-clone run of commit ed03930 used 381.1 CPU-minutes, with 48 for the step bench, and gave the same figures within 0.001 dB in gain, 0.005 mV in offset and 0.4% in power. Its unchanged start-up bench took 10% more CPU than in the run of 0b413bf, so the trim runs, at 244 CPU-minutes, did not show the saving of their starts.
+
+Clock tree builder stopped on the phase generator
+-------------------------------------------------
+
+The first pass of ``rtl/kl_phases.sv`` through the kit's OpenROAD flow stopped in clock tree synthesis on signal 11, while balancing the latency of CLK. CLK reaches the synchroniser flops only through the non-overlap latch, a NOR loop, and through the OR of the lead chain, and a generated clock on the P2 driver did not help. The flops now take their clock from a buffer of the late P2 line of their own (``u_sync_clock``), and the SDC defines the only clock at that buffer's output. The latch is timed open at the NOR inputs that take the other phase back.
+
+Delay chains removed by the flow
+--------------------------------
+
+With the gap and lead chains as plain instances, the routed netlist had no delay cell left: the flow's buffer removal at floorplan took them for buffers, and port buffering put its own cells on the phase lines. ``flow/keep.tcl`` now marks every instantiated cell dont_touch before the floorplan, and the ports are not buffered. Dont_touch then stopped clock tree synthesis with ODB-0370, because the P2 line was the clock net and fed the gap chain, which is what moved the flops to a clock buffer of their own.
+
+Routed phase generator too slow for the filter benches
+------------------------------------------------------
+
+The generator from the RTL has 20 delay cells where the hand-written one has two RC gaps and two RC leads. A 20 us quiet transient of the whole filter at typ_1p20V_27C (the power deck, plain ngspice, schematic integrator 4) took 164 s of CPU with the routed generator against 65 s with the hand-written one, and gave the same power within 0.3%. The filter benches of CI would then need about 2.5 times the 400 CPU-minute budget. The routed generator is held to its own phase rows at every corner by the ``phases_routed`` bench, and the filter benches keep the hand-written generator. This is listed in ``signoff/pending``.

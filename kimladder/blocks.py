@@ -224,14 +224,21 @@ def measure_blocks(header, netlist, workdir, temperature):
     """Parameters of the model from block simulations at the corner of the header."""
     workdir = Path(workdir)
     run_deck(ota_deck(header, netlist), "model_ota.sp", workdir)
+    run_deck(gm_deck(header, netlist), "model_gm.sp", workdir)
+    run_deck(passives_deck(header, netlist), "model_passives.sp", workdir)
+    return read_blocks(workdir, temperature)
+
+
+def read_blocks(workdir, temperature):
+    """Parameters of the model from the files that the block simulations left in a folder."""
+    workdir = Path(workdir)
     transfer = read_wrdata(workdir / "ota_transfer.data", ("vo", "vx"), scale="v-sweep")
     gain, swing_gain, polynomial = transfer_fit(transfer["vo"], transfer["vx"])
     noise = read_wrdata(workdir / "ota_noise.data", ("density",), scale="frequency")
     white, flicker = noise_fit(noise["frequency"], noise["density"])
-
-    small = figures(run_deck(gm_deck(header, netlist), "model_gm.sp", workdir), ("gm", "input_capacitance"))
+    small = figures((workdir / "model_gm.log").read_text(), ("gm", "input_capacitance"))
     passive = figures(
-        run_deck(passives_deck(header, netlist), "model_passives.sp", workdir),
+        (workdir / "model_passives.log").read_text(),
         ("prefilter_resistance", "switch_resistance", "reference_admittance", "rppd_resistance", "rppd_noise"),
     )
 

@@ -10,6 +10,7 @@ STEP_TOLERANCE = 0.02
 SOURCE_TOLERANCE = 1e-3
 SHORTEST_HOLD = 15e-6
 BAND = 1e-3  # the output must come back within 1 mV
+CM_BEFORE = 1e-6
 CM_WINDOW = 2e-6
 INTEGRATORS = 4
 
@@ -36,12 +37,21 @@ def measure(data):
     inside = instants[(instants > start) & (instants <= end)]
     peak = np.max(np.abs(sample_at(time, data["out"], inside)))
 
+    # Each integrator's output common mode over the last 2 us against its level just before the step.
+    before = (time >= start - CM_BEFORE) & (time < start)
     last = time >= time[-1] - CM_WINDOW
-    cm_error = max(np.max(np.abs(data[f"cm{k}"][last] - data["vcm"][last])) for k in range(1, INTEGRATORS + 1))
+    if not (before.any() and last.any()):
+        raise ValueError("no common-mode samples before the step or at the end")
+    shift, error = 0.0, 0.0
+    for k in range(1, INTEGRATORS + 1):
+        cm = data[f"cm{k}"] - data["vcm"]
+        shift = max(shift, abs(cm[last].mean() - cm[before].mean()))
+        error = max(error, np.max(np.abs(cm[last])))
     return {
         "recovery_us": (recovered - end) * 1e6,
         "held_peak_v": peak,
-        "cm_error_mv": 1e3 * cm_error,
+        "cm_shift_mv": 1e3 * shift,
+        "cm_error_mv": 1e3 * error,
     }
 
 
