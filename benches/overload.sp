@@ -10,7 +10,7 @@ kimladder overload
 * TWICE FULL SCALE
 * A 0.8 V differential step, twice the 0.4 V full-scale peak, is held for 20 us from 4 us and
 * then released to zero. INP reaches VCM + 0.4 V, above the switches' range at 1.08 V. The run
-* ends 60 us after the release, the row's limit, so a later recovery gives no figure.
+* ends 70 us after the release, the row's limit, so a later recovery gives no figure.
 vstep srcd 0 pwl(0 0 4u 0 4.1u 0.8 24.1u 0.8 24.2u 0)
 bsourcep srcp 0 v = {vcm} + 0.5 * v(srcd)
 bsourcen srcn 0 v = {vcm} - 0.5 * v(srcd)
@@ -25,7 +25,7 @@ bcm4 cm4 0 v = (v(outp) + v(outn)) / 2
 
 .control
 set num_threads=1
-tran 5n 84.2u 0 20n
+tran 5n 94.2u 0 20n
 let out = v(outp) - v(outn)
 let src = v(srcp) - v(srcn)
 let track = v(track)

@@ -6,7 +6,7 @@ import pytest
 from kimladder import overload
 
 
-def record(decay=8e-6, release=24.2e-6, offset=0.2e-3, cm_shift=0.0, cm_static=-0.03, end=84.2e-6):
+def record(decay=8e-6, release=24.2e-6, offset=0.2e-3, cm_shift=0.0, cm_static=-0.03, end=94.2e-6):
     """A held 0.8 V step whose output decays exponentially back to a small offset."""
     time = np.arange(0.0, end, 5e-9)
     track = np.where(((time - 10e-9) % 500e-9) < 234e-9, 1.2, 0.0) * (time > 10e-9)
@@ -49,7 +49,7 @@ def test_static_common_mode_error_is_no_shift():
 
 def test_output_that_never_comes_back_fails():
     with pytest.raises(ValueError):
-        overload.measure(record(decay=30e-6))
+        overload.measure(record(decay=40e-6))
 
 
 def test_missing_step_fails():

@@ -1,0 +1,131 @@
+kimladder telemetry filter
+==========================
+
+kimladder is a fourth-order Butterworth switched-capacitor lowpass macro for IHP SG13G2. It sits between a rail current-sense amplifier and a telemetry ADC, removes regulator ripple above its 50 kHz corner, and keeps the DC reading honest with a production trim of its input-referred offset. It runs from a 2 MHz clock and a 1.08 to 1.32 V supply over 0 to 105 C.
+
+The filter is a doubly terminated RLC ladder realised as a fully differential leapfrog of four lossless discrete integrators (LDI). Adjacent integrators take opposite clock phases, so every loop carries one clock of delay, and only the two terminations keep the extra half delay. A passive RC prefilter removes what would alias, and a 6-bit-plus-sign capacitor array injects the trim charge into the last integrator.
+
+Block diagram
+-------------
+
+::
+
+                  5 kOhm per side (source)
+  INP/INN --> prefilter RC --> integrator 1 <--> integrator 2 <--> integrator 3 <--> integrator 4 --> OUTP/OUTN --> 1 pF ADC
+                               (P1, source       (P2)              (P1)              (P2, load termination,
+                                termination)                                          trim charge)
+  CLK, RST_N --> phase generator --> P1 P1E P2 P2E and complements, reset drive, to every switch
+  IBIAS --> bias network --> OTA bias lines, VCMI               TRIM[5:0], TRIM_SIGN, VREFP, VREFN --> trim array
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - INP, INN
+     - input
+     - differential input, 0.8 Vpp full scale, common mode VCM
+   * - OUTP, OUTN
+     - output
+     - differential output, valid while CLK is high, sampled by the ADC before CLK falls
+   * - CLK
+     - input
+     - 2 MHz clock, 45 to 55% duty
+   * - RST_N
+     - input
+     - low holds the filter in reset, synchronised release with P1 first
+   * - IBIAS
+     - input
+     - 10 uA sourced into the macro
+   * - VCM
+     - input
+     - 0.60 V common mode from the ADC, through at most 200 ohm, decoupled by 10 pF on the macro
+   * - VREFP, VREFN
+     - input
+     - trim reference, 50 mV apart and centred on VCM, each through at most 200 ohm
+   * - TRIM[5:0], TRIM_SIGN
+     - input
+     - static trim code, TRIM_SIGN high for negative codes
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - 0 to 105 C
+   * - clock
+     - 2 MHz, 45 to 55% duty
+   * - source
+     - 5 kOhm per side
+   * - load
+     - 1 pF sampling capacitor per side, bottom-plate sampled
+   * - full scale
+     - 0.8 Vpp differential
+   * - bias current
+     - 10 uA
+
+Performance
+-----------
+
+.. include:: results.rst
+
+The filter's response at the three corners, with the model from that corner's block simulations beside the transistor tones, and the ideal LDI ladder:
+
+.. image:: kl_response.png
+
+The settled differential step at the three corners, read at the ADC instant:
+
+.. image:: kl_step.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the noise row is an estimate from the z-domain model. Each switched capacitor contributes kT/C in each phase, each OTA its ``.noise`` density at the corner, folded over its closed-loop bandwidth where it is white and in place where it is flicker, and the prefilter resistors 4kTR each. ``doc/model.rst`` gives the equations and what the estimate leaves out.
+
+.. image:: kl_noise.png
+
+Offset trim
+-----------
+
+The input-referred offset is trimmed once in production at 27 C and 1.2 V, with the input shorted. The procedure is ``kimladder/trim.py``.
+
+1. It reads the output at code zero, 40 us after the reset release.
+2. It writes the code that the nominal LSB (0.33 mV at the input) predicts and reads the output again 35 us later, which measures the LSB of the die.
+3. It computes the code nearest to the offset over the measured LSB, clamped to -63 to +63.
+4. It writes that code to the pins and reads the output once more to verify it, unless the code is one already read.
+
+A read is taken as the mean of the last two ADC samples, and it fails when the output still moves by more than 2% of an LSB over its last clock period. The code is sign and magnitude, with TRIM_SIGN high for negative codes, and a positive code raises the output. The LSB is 0.25 mV on the schematic and about 0.31 mV with integrator 4 extracted, whose top-plate wiring adds to each unit capacitor.
+
+The procedure does not yet give a verdict. A die whose offset lies beyond the span is clamped at +/-63 and passes, and the verify read has no pass limit.
+
+.. image:: kl_offsets.png
+
+Overload
+--------
+
+A 0.8 V differential step, twice the full-scale peak, held for 20 us takes the input above the range of the switches at 1.08 V. After it is released, the output comes back within 1 mV of its level before the step, and no integrator's output common mode moves. The overload rows in the table above give the figures at the slow and fast corners.
+
+Layout
+------
+
+Integrator 4 is drawn by ``layout/kl_integrator4.py``, extracted and simulated back in every filter bench. It passes the kit's DRC and LVS.
+
+.. image:: kl_integrator4_layout.png
+
+Pending
+-------
+
+.. include:: pending.rst
