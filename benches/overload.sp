@@ -8,10 +8,12 @@ kimladder overload
 .include $ROOT/benches/harness.spice
 
 * TWICE FULL SCALE
-* A 0.8 V differential step, twice the 0.4 V full-scale peak, is held for 20 us from 4 us and
+* A 0.8 V differential step, twice the 0.4 V full-scale peak, is held for 20 us from 6 us and
 * then released to zero. INP reaches VCM + 0.4 V, above the switches' range at 1.08 V. The run
-* ends 70 us after the release, the row's limit, so a later recovery gives no figure.
-vstep srcd 0 pwl(0 0 4u 0 4.1u 0.8 24.1u 0.8 24.2u 0)
+* ends 80 us after the release, when the ladder's slowest ringing is near 0.1 mV, so that the
+* settled output can be read from the run's last ringing period. The output common modes take
+* about 3 us after the reset release to settle within 1 mV, which sets the start of the step.
+vstep srcd 0 pwl(0 0 6u 0 6.1u 0.8 26.1u 0.8 26.2u 0)
 bsourcep srcp 0 v = {vcm} + 0.5 * v(srcd)
 bsourcen srcn 0 v = {vcm} - 0.5 * v(srcd)
 
@@ -25,7 +27,7 @@ bcm4 cm4 0 v = (v(outp) + v(outn)) / 2
 
 .control
 set num_threads=1
-tran 5n 94.2u 0 20n
+tran 5n 106.2u 0 20n
 let out = v(outp) - v(outn)
 let src = v(srcp) - v(srcn)
 let track = v(track)

@@ -116,7 +116,7 @@ The procedure does not yet give a verdict. A die whose offset lies beyond the sp
 Overload
 --------
 
-A 0.8 V differential step, twice the full-scale peak, held for 20 us takes the input above the range of the switches at 1.08 V. After it is released, the output comes back within 1 mV of its level before the step, and no integrator's output common mode moves. The overload rows in the table above give the figures at the slow and fast corners.
+A 0.8 V differential step, twice the full-scale peak, held for 20 us takes the input above the range of the switches at 1.08 V. After it is released, the output comes back within 1 mV of its settled level, and every integrator's output common mode returns to where it was before the step. The overload rows in the table above give the figures at the slow and fast corners. A linear ladder takes 53 us to come within 1 mV of a 0.8 V step (model), because its slowest pole pair rings with a 21.7 us period and a 7.5 to 8.3 us decay.
 
 Layout
 ------

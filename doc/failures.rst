@@ -173,3 +173,8 @@ Routed phase generator too slow for the filter benches
 ------------------------------------------------------
 
 The generator from the RTL has 20 delay cells where the hand-written one has two RC gaps and two RC leads. A 20 us quiet transient of the whole filter at typ_1p20V_27C (the power deck, plain ngspice, schematic integrator 4) took 164 s of CPU with the routed generator against 65 s with the hand-written one, and gave the same power within 0.3%. The filter benches of CI would then need about 2.5 times the 400 CPU-minute budget. The routed generator is held to its own phase rows at every corner by the ``phases_routed`` bench, and the filter benches keep the hand-written generator. This is listed in ``signoff/pending``.
+
+Overload read against the level before the step
+-----------------------------------------------
+
+The first overload bench measured the recovery against the output just before the step, 1.2 us after the reset release. At fast_1p32V_105C that level was -1.26 mV while the settled output was +0.25 mV, because the output was still leaving its reset state, so the output never came within 1 mV of it and the bench gave no figure (``signoff sim``, integrator 4 extracted). The settled output is now the mean over the run's last ringing period, 80 us after the release, and the bench fails if the output still moves by a quarter of the band over its last 5 us.

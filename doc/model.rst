@@ -15,7 +15,7 @@ where s_b is the branch's sign and v_b the voltage that its left plate takes. Wi
 - D = CI (1 + 1/A) + (Cp + sum Cb)/A,
 - E = CI (1 + 1/A) + Cp/A.
 
-Linear settling that leaves a share eps of each step turns D into D/(1 - eps) and E into E + D eps/(1 - eps). The settling time constant is the OTA's, C_load/(beta gm) with the series combination of CI and the switched capacitors as load, plus twice R_on times the largest branch capacitor.
+Linear settling that leaves a share eps of each step turns D into D/(1 - eps) and E into E + D eps/(1 - eps). The settling time constant is the OTA's, C_load/(beta gm), plus twice R_on times the largest branch capacitor. C_load is the series combination of CI and the switched capacitors, plus 0.45 pF a side for the CMFB's sense and refresh capacitors and the wiring, an estimate rather than a block simulation.
 
 Integrators 1 and 3 update in P1 and 2 and 4 in P2, so a branch from a neighbour carries z^-1/2 and the damping branches none. The four equations form one matrix M(z) x = b u, solved at each frequency. The input network multiplies the ladder by the steady-state share that the switched-RC input keeps (``sampling_loss``) and by the prefilter's pole.
 

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -38,16 +37,8 @@ def transistor_gain_db(data):
 
 
 def run_transistors(deck, header, netlist, workdir):
-    session = workdir / "agree_filter.sp"
-    session.write_text(session_netlist(deck.read_text(), header, netlist, title="kimladder agree"))
-    result = subprocess.run(["ngspice", "-b", session.name], cwd=workdir, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (workdir / "agree_filter.log").write_text(output)
-    if result.returncode != 0:
-        raise AgreeError(f"the filter transient exited with {result.returncode}")
-    for line in output.splitlines():
-        if blocks.FAILURE.search(line) and "warning" not in line.lower():
-            raise AgreeError(f"the filter transient: {line.strip()}")
+    text = session_netlist(deck.read_text(), header, netlist, title="kimladder agree")
+    blocks.run_deck(text, "agree_filter.sp", workdir)
     return read_wrdata(workdir / DATA, ("track", "out", "src"))
 
 

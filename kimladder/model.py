@@ -17,8 +17,8 @@ C_EDGE = 40e-18  # cap_cmim per um of edge
 PHASE = {1: 1, 2: 2, 3: 1, 4: 2}
 OUTPUT = 4
 
-# Each branch as (integrator, name, source, sign). The source is the input, an integrator's
-# output, the integrator's own output (damping) or nothing (the trim array at code zero).
+# Each branch as (integrator, name, source, sign). The source is the input or an integrator's
+# output, the integrator's own in a damping branch.
 BRANCHES = (
     (1, "input", "input", +1),
     (1, "damping", 1, -1),
@@ -42,7 +42,7 @@ class ModelError(RuntimeError):
 class Amplifier:
     gain: float = 1e4  # DC differential gain
     transconductance: float = 0.4e-3  # differential, A/V
-    load: float = 0.45e-12  # output load in the integrating phase besides the capacitor array, per side
+    load: float = 0.45e-12  # CMFB sense and refresh capacitors and wiring, per side, estimated
     input_capacitance: float = 0.3e-12  # virtual ground to AC ground, per side
     offset: float = 0.0  # input-referred, V
     noise_white: float = 0.0  # differential input-referred density, V2/Hz
@@ -133,7 +133,7 @@ def read_filter(root=ROOT):
 # INTEGRATOR EQUATIONS
 # Charge at integrator k's virtual ground is kept from one integrating phase to the next:
 #
-#   CI (vg[n] - x[n]) + Cp vg[n] + sum_b Cb (vg[n] - v_b[n]) = CI (vg[n-1] - x[n-1]) + Cp vg[n-1]
+#   CI (vg[n] - x[n]) + Cp vg[n] + sum_b Cb (vg[n] + s_b v_b[n]) = CI (vg[n-1] - x[n-1]) + Cp vg[n-1]
 #
 # With vg = -x / A this is D x[n] - E x[n-1] = sum_b s_b Cb v_b[n], where
 #

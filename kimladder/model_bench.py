@@ -48,12 +48,12 @@ def trim_die(filter_model):
 
 def figures(filter_model, parameters):
     total, shares = model.band_noise(filter_model)
-    ota_white = math.sqrt(sum(v**2 for k, v in shares.items() if k.startswith("ota")))
+    amplifiers = math.sqrt(sum(v**2 for k, v in shares.items() if k.startswith("ota")))
     trimmed, gain = trim_die(filter_model)
     return {
         "noise_uvrms": 1e6 * total,
         "noise_ktc_uvrms": 1e6 * shares["ktc"],
-        "noise_ota_uvrms": 1e6 * ota_white,
+        "noise_ota_uvrms": 1e6 * amplifiers,
         "noise_resistors_uvrms": 1e6 * shares["resistors"],
         "sfdr_db": model.sfdr_db(filter_model),
         "gain_50k_db": model.gain_db(filter_model, 50e3),

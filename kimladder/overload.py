@@ -10,6 +10,9 @@ STEP_TOLERANCE = 0.02
 SOURCE_TOLERANCE = 1e-3
 SHORTEST_HOLD = 15e-6
 BAND = 1e-3  # the output must come back within 1 mV
+RING_PERIOD = 21.7e-6  # of the slowest Butterworth pole pair at 50 kHz
+TAIL = 5e-6
+TAIL_DRIFT = 0.25e-3  # a quarter of the band over the last 5 us
 CM_BEFORE = 1e-6
 CM_WINDOW = 2e-6
 INTEGRATORS = 4
@@ -24,15 +27,18 @@ def measure(data):
         raise ValueError(f"{len(held)} source plateaus at {STEP:.1f} V, expected 1")
     _, start, end = held[0]
 
-    before = instants[instants < start]
-    if before.size < 2:
-        raise ValueError("fewer than two ADC instants before the step")
-    reference = sample_at(time, data["out"], before[-2:]).mean()
-
+    # The settled output is the mean over the last period of the slow ringing, which averages the
+    # ring out, and the ring must be under a quarter of the band over the last 5 us. The level
+    # before the step is no reference, because the output is still leaving its reset state then.
     after = instants[instants > end]
-    if after.size < 2:
-        raise ValueError("fewer than two ADC instants after the release")
-    recovered = settle_time(after, sample_at(time, data["out"], after), reference, BAND)
+    if after.size < 2 or after[-1] - after[0] < 2 * RING_PERIOD:
+        raise ValueError("the run leaves less than two ringing periods after the release")
+    samples = sample_at(time, data["out"], after)
+    settled = samples[after > after[-1] - RING_PERIOD].mean()
+    drift = np.max(np.abs(samples[after > after[-1] - TAIL] - settled))
+    if drift > TAIL_DRIFT:
+        raise ValueError(f"the output still moves by {1e3 * drift:.3f} mV at the end of the run")
+    recovered = settle_time(after, samples, settled, BAND)
 
     inside = instants[(instants > start) & (instants <= end)]
     peak = np.max(np.abs(sample_at(time, data["out"], inside)))
