@@ -177,4 +177,4 @@ The generator from the RTL has 20 delay cells where the hand-written one has two
 Overload read against the level before the step
 -----------------------------------------------
 
-The first overload bench measured the recovery against the output just before the step, 1.2 us after the reset release. At fast_1p32V_105C that level was -1.26 mV while the settled output was +0.25 mV, because the output was still leaving its reset state, so the output never came within 1 mV of it and the bench gave no figure (``signoff sim``, integrator 4 extracted). The settled output is now the mean over the run's last ringing period, 80 us after the release, and the bench fails if the output still moves by a quarter of the band over its last 5 us.
+The first overload bench measured the recovery against the output just before the step, 1.2 us after the reset release. At fast_1p32V_105C that level was -1.26 mV while the settled output was +0.25 mV, because the output was still leaving its reset state, so the output never came within 1 mV of it and the bench gave no figure (``signoff sim``, integrator 4 extracted). The settled output is now the mean over the run's last ringing period, 80 us after the release, and the bench fails if the output still moves by a quarter of the band over its last 5 us. The common-mode check has the same hazard. Taken over the microsecond before a step at 4 us, the output common modes had moved 2.33 mV by the end at fast_1p32V_105C, against 0.75 mV with the step at 6 us, so the step starts at 6 us.

@@ -105,7 +105,7 @@ def offsets(run, output):
             raise PlotError(f"{len(seeds) - len(trimmed)} trim runs at {corner} gave no figure")
         x = index + np.linspace(-0.25, 0.25, len(trimmed))
         axes.plot(x, untrimmed, "o", mfc="none", color=COLOURS[corner], label=f"before trim, {corner}")
-        axes.plot(x, trimmed, "s", color=COLOURS[corner], ms=4, label=f"after trim, {corner}")
+        axes.plot(x, trimmed, "s", color=COLOURS[corner], ms=4, label=f"after trim, magnitude, {corner}")
     axes.axhline(2.0, color="k", lw=0.8, ls="--")
     axes.axhline(-2.0, color="k", lw=0.8, ls="--")
     axes.set_xticks(range(len(CORNERS)), list(CORNERS), fontsize=8)

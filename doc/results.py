@@ -39,7 +39,7 @@ def read_values(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             try:
-                corner = record["where"].split()[0]
+                corner = re.split(r"[ ,]", record["where"].strip())[0]
                 value = float(record["value"])
             except (KeyError, IndexError, ValueError):
                 raise ResultsError(f"{path}: unreadable record {record}") from None
@@ -73,11 +73,25 @@ def worst(row, found):
     return max(numbers, key=lambda v: abs(v - centre))
 
 
-def source(row, found):
-    if row["figure"].split(".")[0] == "model":
-        return "model"
-    kinds = sorted({netlist for _, netlist in found if netlist})
-    return ", ".join(kinds) or "transistors"
+# What each bench simulates. The filter benches take integrator 4 as extracted from its layout
+# and every other block from its schematic.
+SOURCES = {
+    "model": "model",
+    "agree": "model against transistors, integrator 4 extracted",
+    "logic": "RTL in Icarus",
+    "flow": "routed, OpenSTA",
+    "stability": "schematic",
+    "switch": "schematic",
+    "phases": "schematic",
+    "phases_routed": "routed netlist",
+    "ota_swing": "schematic",
+    "offset_budget": "schematic",
+}
+FILTER = "transistors, integrator 4 extracted"
+
+
+def source(row):
+    return SOURCES.get(row["figure"].split(".")[0], FILTER)
 
 
 def table(config, values):
@@ -85,18 +99,11 @@ def table(config, values):
     for row in rows(config):
         name = row["name"]
         found = values.get(name, {})
-        cells = []
-        kinds = set()
-        for corner in CORNERS:
-            if corner in found:
-                cells.append(f"{worst(row, found[corner]):.4g}")
-                kinds.add(source(row, found[corner]))
-            else:
-                cells.append("")
+        cells = [f"{worst(row, found[corner]):.4g}" if corner in found else "" for corner in CORNERS]
         if not any(cells):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
         label = name + (" (stretch)" if row.get("stretch") else "")
-        lines.append([label, limit(row), *cells, ", ".join(sorted(kinds))])
+        lines.append([label, limit(row), *cells, source(row)])
     return lines
 
 

@@ -33,9 +33,10 @@ def test_sigma_row_gives_the_sample_sigma():
     assert results.worst(row, [(1.0, ""), (3.0, "")]) == pytest.approx(1.41421356, rel=1e-6)
 
 
-def test_model_rows_name_the_model():
-    assert results.source({"figure": "model.noise_uvrms"}, [(1.0, "schematic")]) == "model"
-    assert results.source({"figure": "tones.f3db_khz"}, [(1.0, "extracted"), (2.0, "schematic")]) == "extracted, schematic"
+def test_sources_follow_the_bench():
+    assert results.source({"figure": "model.noise_uvrms"}) == "model"
+    assert results.source({"figure": "stability.phase_margin_1_deg"}) == "schematic"
+    assert results.source({"figure": "tones.f3db_khz"}) == "transistors, integrator 4 extracted"
 
 
 def test_values_are_read_by_row_and_corner(tmp_path):
@@ -45,6 +46,12 @@ def test_values_are_read_by_row_and_corner(tmp_path):
     values = results.read_values(path)
     assert values["noise"]["typ_1p20V_27C"] == [(114.0, "schematic")]
     assert values["noise"]["fast_1p32V_105C"] == [(120.8, "schematic")]
+
+
+def test_sigma_rows_name_their_corner_before_a_comma(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset_sigma_untrimmed,"typ_1p20V_27C, sigma of 10 samples",1.366,mV,configured\n')
+    assert results.read_values(path)["offset_sigma_untrimmed"] == {"typ_1p20V_27C": [(1.366, "configured")]}
 
 
 def test_garbled_value_fails(tmp_path):
