@@ -82,6 +82,8 @@ Performance
 
 .. include:: results.rst
 
+The table and the plots below come from the clean-clone CI run of commit ab6a4ff. ``doc/plots.py`` draws the plots from that run's output folder. In them, the transistor points are ngspice runs of the whole filter with integrator 4 extracted, and the curves are the model.
+
 The filter's response at the three corners, with the model from that corner's block simulations beside the transistor tones, and the ideal LDI ladder:
 
 .. image:: kl_response.png

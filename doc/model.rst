@@ -121,10 +121,10 @@ The figures below come from ``signoff sim signoff/kimladder.toml model`` at each
      - -3.018
    * - gain at 50 kHz, transistors with integrator 4 extracted (dB)
      - -2.917
-     - see the datasheet
-     - see the datasheet
+     - -2.972
+     - -2.879
 
-The transistors read about 0.12 dB above the model at 50 kHz at typical. The bench's ADC opens its top and bottom plates on the same edge, so the top gate's channel charge is in every reading, which the third review of the design (R22) puts at 0.075 to 0.119 dB in the passband.
+The transistors read 0.10 to 0.14 dB above the model at 50 kHz, the ``model_agreement`` row's figure. The clean-clone CI run of commit ab6a4ff gave the same figures. The bench's ADC opens its top and bottom plates on the same edge, so the top gate's channel charge is in every reading, which the design review of the drawn integrator (finding R22) puts at 0.075 to 0.119 dB in the passband.
 
 Offset
 ------

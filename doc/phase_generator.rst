@@ -41,7 +41,7 @@ Flow
 Results
 -------
 
-From ``signoff sim`` of the ``logic``, ``flow`` and ``phases_routed`` benches in this working tree (the phase figures are ngspice on the generated routed netlist):
+From ``signoff sim`` of the ``logic``, ``flow`` and ``phases_routed`` benches (the phase figures are ngspice on the generated routed netlist). The clean-clone CI run of commit ab6a4ff gave the same figures.
 
 .. list-table::
    :header-rows: 1
