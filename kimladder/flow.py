@@ -21,7 +21,7 @@ class FlowError(RuntimeError):
     pass
 
 
-def run_flow(work, pdk_root):
+def run_flow(work):
     """The kit's stock OpenROAD flow from the RTL to a routed layout, in a folder of its own."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
@@ -88,7 +88,7 @@ def main(argv=None):
         work = Path(arguments.work).resolve()
         work.mkdir(parents=True, exist_ok=True)
         if not arguments.reuse:
-            run_flow(work, pdk_root)
+            run_flow(work)
         timing = {corner: corner_timing(work, pdk_root, corner) for corner in CORNERS}
         violations = route_violations(work)
     except (FlowError, OSError) as error:

@@ -14,19 +14,6 @@ from kimladder.waveform import format_figures
 TRIM_DIE_OFFSET = 0.51e-3
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ValueError(f"{name} is not set")
-    return value
-
-
-def existing(value, what):
-    if not value or not Path(value).is_file():
-        raise ValueError(f"{what} {value} does not exist")
-    return Path(value).resolve()
-
-
 def corner_model(header, netlist, workdir, temperature):
     parameters = blocks.measure_blocks(header, netlist, workdir, temperature)
     return blocks.corner_model(parameters, temperature), parameters
@@ -75,11 +62,11 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     try:
-        header = existing(arguments.header, "header")
-        netlist = existing(arguments.netlist, "netlist")
+        header = trim.existing_file(arguments.header, "header")
+        netlist = trim.existing_file(arguments.netlist, "netlist")
         if not arguments.workdir or not Path(arguments.workdir).is_dir():
             raise ValueError(f"work folder {arguments.workdir} does not exist")
-        temperature = float(environment("SIGNOFF_TEMP"))
+        temperature = trim.environment_number("SIGNOFF_TEMP")
         filter_model, parameters = corner_model(header, netlist, Path(arguments.workdir).resolve(), temperature)
         text = format_figures(figures(filter_model, parameters))
     except (ValueError, OSError, blocks.BlockError, model.ModelError, trim.TrimError, np.linalg.LinAlgError) as error:
