@@ -79,7 +79,7 @@ The filter benches still simulate the hand-written phase generator. The generato
 
 The run above took 44.7 min of wall time on 8 cores and 314.3 CPU-minutes (18,789 s user and 70 s system, `/usr/bin/time` of `.ci/run`). That is within the 400 CPU-minute budget and over the 240 aim. From the first and last file times of each run folder, the thirty trim runs took about 184 of those minutes, the step bench 41, tones 28, trim span 23, overload 12, agree 11, and start-up, VCM kick, power and the routed phase bench 6, 5, 4 and 3. The model, logic and flow benches took under a minute each.
 
-The same work has varied by 5% to 18% in CPU time between runs on this machine. A clean clone of commit c9c991d, which ran the same benches with an earlier overload bench and failed on its two rows (see "Overload read against the level before the step" in `doc/failures.rst`), took 314.8 CPU-minutes, and clean clones of the commits before the model and the phase generator took 364.9 to 405.4. The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. `doc/failures.rst` records under "CI over its CPU budget" what we cut, and the solver settings that we tried and left because they moved the trim reads.
+A second clean clone, of commit 5b1d91a, which only reuses two helpers against ab6a4ff, was green with both verdicts SIGNOFF PASS in 45.4 min and 324.8 CPU-minutes (19,408 s user and 78 s system). The same work has varied by 5% to 18% in CPU time between runs on this machine. A clean clone of commit c9c991d, which ran the same benches with an earlier overload bench and failed on its two rows (see "Overload read against the level before the step" in `doc/failures.rst`), took 314.8 CPU-minutes, and clean clones of the commits before the model and the phase generator took 364.9 to 405.4. The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. `doc/failures.rst` records under "CI over its CPU budget" what we cut, and the solver settings that we tried and left because they moved the trim reads.
 
 ## Set-up
 
