@@ -50,8 +50,7 @@ def hot_folder_suffix(run, corner):
 def response(run, output):
     freqs = np.geomspace(1e3, 1e6, 400)
     figure, axes = plt.subplots(figsize=SIZE)
-    ideal = model.with_amplifiers(model.read_filter(), gain=1e12, transconductance=1e3, input_capacitance=0.0)
-    ideal = model.replace(ideal, switch_resistance=0.0)
+    ideal = model.ideal(model.read_filter())
     axes.semilogx(freqs, 20 * np.log10(np.abs(model.response(ideal, freqs))), "k--", lw=1, label="ideal LDI ladder")
     for corner, temperature in CORNERS.items():
         corner_filter = corner_model(run, corner, temperature)

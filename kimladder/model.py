@@ -437,3 +437,9 @@ def sfdr_db(model, amplitude=0.4, cycles=11, count=4096, lead=512):
 
 def with_amplifiers(model, **changes):
     return replace(model, amplifiers={k: replace(a, **changes) for k, a in model.amplifiers.items()})
+
+
+def ideal(model):
+    """The same ladder with ideal OTAs and switches."""
+    model = with_amplifiers(model, gain=1e12, transconductance=1e3, input_capacitance=0.0)
+    return replace(model, switch_resistance=0.0)

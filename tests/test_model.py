@@ -8,11 +8,6 @@ from kimladder import model, trim
 F_DESIGN = 50e3
 
 
-def ideal(filter_model):
-    filter_model = model.with_amplifiers(filter_model, gain=1e12, transconductance=1e3, input_capacitance=0.0)
-    return model.replace(filter_model, switch_resistance=0.0)
-
-
 def resonator(coupling_delay=0.5, phases=None):
     """Two lossless integrators in a loop, designed for F_DESIGN at 2 MHz."""
     ratio = 2 * math.pi * F_DESIGN / model.F_CLOCK
@@ -57,7 +52,7 @@ def test_resonator_is_not_at_the_continuous_design_frequency():
 
 
 def test_direct_transform_peaks_where_ldi_stays_flat():
-    ldi = ideal(model.read_filter())
+    ldi = model.ideal(model.read_filter())
     direct = model.replace(ldi, phases={k: 1 for k in range(1, 5)}, coupling_delay=1.0)
     band = np.linspace(0.0, 40e3, 81)
     ldi_db = 20 * np.log10(np.abs(model.ladder_response(ldi, band)))
@@ -70,7 +65,7 @@ def test_direct_transform_peaks_where_ldi_stays_flat():
 
 def test_designed_ladder_is_butterworth_at_fifty_kilohertz():
     # The input branch carries the raise for the source loading, which the input network takes back.
-    ladder = ideal(model.read_filter())
+    ladder = model.ideal(model.read_filter())
     raise_db = -20 * math.log10(model.input_gain(ladder))
     assert 20 * math.log10(abs(model.ladder_response(ladder, [0.0])[0])) == pytest.approx(raise_db, abs=0.005)
     assert 20 * math.log10(model.dc_gain(ladder)) == pytest.approx(0.0, abs=0.005)
@@ -80,7 +75,7 @@ def test_designed_ladder_is_butterworth_at_fifty_kilohertz():
 
 
 def test_finite_gain_lowers_the_dc_gain():
-    ladder = ideal(model.read_filter())
+    ladder = model.ideal(model.read_filter())
     lossy = model.with_amplifiers(ladder, gain=1e3)
     assert model.dc_gain(lossy) < model.dc_gain(ladder)
     assert model.dc_gain(lossy) > 0.98 * model.dc_gain(ladder)
@@ -159,7 +154,7 @@ def test_noise_grows_with_temperature():
 # OFFSET AND TRIM
 
 def test_trim_code_moves_the_output_a_quarter_millivolt():
-    ladder = ideal(model.read_filter())
+    ladder = model.ideal(model.read_filter())
     lsb = model.output_offset(ladder, 1) / model.dc_gain(ladder)
     assert lsb == pytest.approx(0.25e-3, rel=0.02)
     assert model.output_offset(ladder, -1) == pytest.approx(-model.output_offset(ladder, 1), rel=1e-9)
@@ -169,7 +164,7 @@ def test_offset_factors_agree_with_the_offset_budget():
     from kimladder.offset_budget import LADDER_TABLE, TRIM_NETLIST, ladder_branches, ladder_factors, trim_capacitance
 
     _, factors = ladder_factors(ladder_branches(LADDER_TABLE.read_text()), trim_capacitance(TRIM_NETLIST.read_text()))
-    ladder = ideal(model.read_filter())
+    ladder = model.ideal(model.read_filter())
     for k in range(1, 5):
         alone = model.replace(ladder, amplifiers={
             i: model.replace(a, offset=1e-3 if i == k else 0.0) for i, a in ladder.amplifiers.items()
@@ -179,7 +174,7 @@ def test_offset_factors_agree_with_the_offset_budget():
 
 @pytest.mark.parametrize("offset", [2.7e-3, -2.7e-3, 0.4e-3, -0.4e-3])
 def test_trim_procedure_on_the_model_lands_within_half_an_lsb(offset):
-    ladder = ideal(model.read_filter())
+    ladder = model.ideal(model.read_filter())
     die = model.ModelDie(model.replace(ladder, amplifiers={
         k: model.replace(a, offset=offset if k == 1 else 0.0) for k, a in ladder.amplifiers.items()
     }))
@@ -197,11 +192,11 @@ def test_model_die_refuses_a_change_before_it_starts():
 # LARGE SIGNAL
 
 def test_linear_amplifier_leaves_no_spur():
-    assert model.sfdr_db(ideal(model.read_filter()), count=1024, cycles=5, lead=256) > 150
+    assert model.sfdr_db(model.ideal(model.read_filter()), count=1024, cycles=5, lead=256) > 150
 
 
 def test_doubling_a_cubic_term_costs_six_decibels():
-    base = ideal(model.read_filter())
+    base = model.ideal(model.read_filter())
 
     def with_cubic(k):
         return model.with_amplifiers(base, transfer=(k, 0.0, 1e-4, 0.0))
