@@ -1,5 +1,8 @@
 * SUPPLY AND REFERENCES
-vsupply vdd 0 {vdd}
+* The supply bench sets the two ripple tones; every other bench leaves them at zero.
+vsupply vdd ripple_high {vdd}
+vripple_high ripple_high ripple_low sin(0 0 1.98meg)
+vripple_low ripple_low 0 sin(0 0 200k)
 vground vss 0 0
 * VCM and the trim references come from the ADC's buffers, which we take as 200 ohm each with
 * their route. The macro decouples them at its pins.

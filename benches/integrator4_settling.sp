@@ -15,7 +15,7 @@ ibias_src vdd ibias {ibias}
 * The bias pin carries its route, as on the die. Without it the slow run stopped on
 * "timestep too small" at node ibias.
 cpin_ibias ibias 0 200f
-xbias ibias vbp vbpc vbnc vbn vcmi vdd vss kl_bias
+xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd vss kl_bias
 
 * CLOCK AND PHASES
 * CLK is high in P1 and low in P2, the integrating phase of integrator 4. shift lengthens the
@@ -72,7 +72,7 @@ cwire_fromn fromn3 0 40f
 
 * INTEGRATOR 4
 xdut fromp3 fromn3 outp outn p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vrefp vrefn vss vss vss vss vss vss vss vbp vbpc vbnc vbn vdd vss kl_integrator4
++ vcm vcmi vrefp vrefn vss vss vss vss vss vss vss vbp vbpc vbnc vbn vcmr vdd vss kl_integrator4
 
 * OUTPUT LOADS
 * Integrator 3 samples the output onto its 0.6 pF branch in P1; that branch's right plate

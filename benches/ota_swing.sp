@@ -7,7 +7,7 @@ kimladder OTA gain at the ends of the output swing
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
 ib vdd ibias {ibias}
-xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd 0 kl_bias
 xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
 * SERVO

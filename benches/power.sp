@@ -11,7 +11,8 @@ kimladder power
 vsourcep srcp 0 {vcm}
 vsourcen srcn 0 {vcm}
 
-.save i(vsupply) v(vdd)
+.save i(vsupply) v(vdd) v(vcm_source) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
++ v(xdut.o3p) v(xdut.o3n) v(outp) v(outn)
 
 * The average runs over 20 whole clock periods, from 10 us, well after the reset release.
 * The same quiet run gives each OTA device's saturation margin, |Vds| less the model's Vdsat,
@@ -47,6 +48,21 @@ meas tran supply_current avg i(vsupply) from=10u to=20u > /dev/null
 meas tran supply_voltage avg v(vdd) from=10u to=20u > /dev/null
 let power = -1e3 * supply_current * supply_voltage
 echo "power_mw = $&power"
+
+* OUTPUT COMMON MODES
+* Each integrator's settled output common mode against VCM at its source, over the last 2 us.
+let common_1 = 1e3 * ((v(xdut.o1p) + v(xdut.o1n)) / 2 - v(vcm_source))
+let common_2 = 1e3 * ((v(xdut.o2p) + v(xdut.o2n)) / 2 - v(vcm_source))
+let common_3 = 1e3 * ((v(xdut.o3p) + v(xdut.o3n)) / 2 - v(vcm_source))
+let common_4 = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_source))
+meas tran cm_error_1_mv avg common_1 from=18u to=20u > /dev/null
+meas tran cm_error_2_mv avg common_2 from=18u to=20u > /dev/null
+meas tran cm_error_3_mv avg common_3 from=18u to=20u > /dev/null
+meas tran cm_error_4_mv avg common_4 from=18u to=20u > /dev/null
+echo "cm_error_1_mv = $&cm_error_1_mv"
+echo "cm_error_2_mv = $&cm_error_2_mv"
+echo "cm_error_3_mv = $&cm_error_3_mv"
+echo "cm_error_4_mv = $&cm_error_4_mv"
 
 * SATURATION MARGINS
 set margins = ( )

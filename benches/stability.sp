@@ -11,7 +11,7 @@ vcm cm 0 {vcm}
 * instances with static gates, so their on-resistance is in the loop.
 .subckt integrating vdd cm ci=1 ci2=0 b1=1 b2=1 damp=0 share=0 cut=0
 ib vdd bias {ibias}
-xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+xbias bias vbp vbpc vbnc vbn vcmi vcmr vdd 0 kl_bias
 bgnd vgnd 0 v='v(vcmi)'
 xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
@@ -20,13 +20,13 @@ xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 * refresh capacitors load the outputs in the holding phase of integrators 1 and 3 and in the
 * integrating phase of integrators 2 and 4.
 .if (share > 0)
-xcmfb outp outn sense cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn sense cm vcmr 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn sense cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn sense cm vcmr vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
 
 * dummy input load on the returned nodes
-xdummy rp rn dop don vbp vbp vbpc vbnc vbn vdd 0 kl_ota
+xdummy rp rn dop don vcmr vbp vbpc vbnc vbn vdd 0 kl_ota
 vdop dop cm 0
 vdon don cm 0
 
@@ -45,7 +45,7 @@ vacp acp 0 dc 0 ac {0.5 * (1 - cut)}
 vacn acn 0 dc 0 ac {-0.5 * (1 - cut)}
 lrp rp sp 1e12
 lrn rn sn 1e12
-ecm csum vbp poly(2) outp 0 outn 0 0 0.5 0.5
+ecm csum vcmr poly(2) outp 0 outn 0 0 0.5 0.5
 vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
 
@@ -114,19 +114,19 @@ cw2n l2n 0 10f
 * VCMI), through one switch on each plate.
 .subckt holding vdd cm ci=1 ci2=0 h1=1 h2=0 share=1 cut=0
 ib vdd bias {ibias}
-xbias bias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+xbias bias vbp vbpc vbnc vbn vcmi vcmr vdd 0 kl_bias
 bgnd vgnd 0 v='v(vcmi)'
 xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 
 * CMFB in refresh (share = 0) or sharing (share = 1)
 .if (share > 0)
-xcmfb outp outn sense cm vbp 0 vdd vdd 0 vdd 0 kl_cmfb
+xcmfb outp outn sense cm vcmr 0 vdd vdd 0 vdd 0 kl_cmfb
 .else
-xcmfb outp outn sense cm vbp vdd 0 0 vdd vdd 0 kl_cmfb
+xcmfb outp outn sense cm vcmr vdd 0 0 vdd vdd 0 kl_cmfb
 .endif
 
 * dummy input load on the returned nodes
-xdummy rp rn dop don vbp vbp vbpc vbnc vbn vdd 0 kl_ota
+xdummy rp rn dop don vcmr vbp vbpc vbnc vbn vdd 0 kl_ota
 vdop dop cm 0
 vdon don cm 0
 
@@ -141,7 +141,7 @@ vacp acp 0 dc 0 ac {0.5 * (1 - cut)}
 vacn acn 0 dc 0 ac {-0.5 * (1 - cut)}
 lrp rp sp 1e12
 lrn rn sn 1e12
-ecm csum vbp poly(2) outp 0 outn 0 0 0.5 0.5
+ecm csum vcmr poly(2) outp 0 outn 0 0 0.5 0.5
 vcmo cs csum {-vcm}
 lcm cs cmfb 1e9
 

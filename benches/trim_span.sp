@@ -56,6 +56,11 @@ end
 echo "shift_up_mv = $&shift_up"
 echo "shift_down_mv = $&shift_down"
 echo "span_mv = $&span"
+
+* The code 0 read has a shorted input and no mismatch, so it is the offset that the drawn
+* integrator's own asymmetry leaves, input-referred at the 0 dB passband gain.
+let zero_offset = 1e6 * $zero
+echo "zero_input_offset_uv = $&zero_offset"
 .endc
 
 .end

@@ -5,18 +5,18 @@
 xpre inp inn fp fn vss kl_prefilter
 
 * BIAS AND PHASES
-xbias ibias vbp vbpc vbnc vbn vcmi vdd vss kl_bias
+xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd vss kl_bias
 xphases clk rst_n p1 p1n p1e p1en p2 p2n p2e p2en rst rstn vdd vss kl_phases
 
 * LEAPFROG
 xint1 fp fn o2p o2n o1p o1n p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vbp vbpc vbnc vbn vdd vss kl_integrator1
++ vcm vcmi vbp vbpc vbnc vbn vcmr vdd vss kl_integrator1
 xint2 o1p o1n o3p o3n o2p o2n p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vbp vbpc vbnc vbn vdd vss kl_integrator2
++ vcm vcmi vbp vbpc vbnc vbn vcmr vdd vss kl_integrator2
 xint3 o2p o2n outp outn o3p o3n p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vbp vbpc vbnc vbn vdd vss kl_integrator3
++ vcm vcmi vbp vbpc vbnc vbn vcmr vdd vss kl_integrator3
 xint4 o3p o3n outp outn p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_sign vbp vbpc vbnc vbn vdd vss
++ vcm vcmi vrefp vrefn trim0 trim1 trim2 trim3 trim4 trim5 trim_sign vbp vbpc vbnc vbn vcmr vdd vss
 + kl_integrator4
 
 * ESTIMATED WIRING

@@ -1,12 +1,12 @@
 .subckt kl_integrator1 inp inn fromp fromn outp outn p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vbp vbpc vbnc vbn vdd vss
++ vcm vcmi vbp vbpc vbnc vbn vcmr vdd vss
 
 * Integrates in P1. inp/inn come from the prefilter, fromp/fromn from integrator 2.
 * A capacitor whose right plate is rpp steers outp through vgn, and rpn steers outn.
 
 * AMPLIFIER
 xota vgp vgn outp outn cmfb vbp vbpc vbnc vbn vdd vss kl_ota
-xcmfb outp outn cmfb vcm vbp p1 p1n p2 p2n vdd vss kl_cmfb
+xcmfb outp outn cmfb vcm vcmr p1 p1n p2 p2n vdd vss kl_cmfb
 
 * INTEGRATING CAPACITORS
 * 3.4112 pF, ratios from circuit/kl_ladder.txt

@@ -1,12 +1,12 @@
 .subckt kl_integrator2 fromp1 fromn1 fromp3 fromn3 outp outn p1 p1n p1e p1en p2 p2n p2e p2en rst rstn
-+ vcm vcmi vbp vbpc vbnc vbn vdd vss
++ vcm vcmi vbp vbpc vbnc vbn vcmr vdd vss
 
 * Integrates in P2. fromp1/fromn1 come from integrator 1, fromp3/fromn3 from integrator 3.
 * A capacitor whose right plate is rpp steers outp through vgn, and rpn steers outn.
 
 * AMPLIFIER
 xota vgp vgn outp outn cmfb vbp vbpc vbnc vbn vdd vss kl_ota
-xcmfb outp outn cmfb vcm vbp p1 p1n p2 p2n vdd vss kl_cmfb
+xcmfb outp outn cmfb vcm vcmr p1 p1n p2 p2n vdd vss kl_cmfb
 
 * INTEGRATING CAPACITORS
 * 8.9526 pF in two devices, each below MIM.g

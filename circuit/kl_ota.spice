@@ -15,8 +15,9 @@ xinn foldp inn tail tail sg13_lv_pmos w=120u l=1u ng=12
 * TOP SOURCES
 * The common-mode loop acts here rather than on the sinks. Only 5 uA flows, so a top
 * source's mismatch reaches the input at a fifth of its own sigma, and the sinks can stay
-* fixed, large and long.
-xtopp topp cmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2  ; 5 uA, two bias fingers, so cmfb settles on vbp and the outputs on VCM
+* fixed, large and long. The bias network's replica half OTA gives vcmr, the gate level at
+* which they balance the sinks against the pair with the outputs at VCM.
+xtopp topp cmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2  ; 5 uA, two bias fingers, as the replica's top source
 xtopn topn cmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * PMOS CASCODES

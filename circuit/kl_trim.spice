@@ -59,131 +59,131 @@ xsv5n l5n vcm trim5n trim5 vdd vss kl_switch
 * BINARY CAPACITORS
 * Bit k is 2^k units of 3.0 fF (1.32 x 1.405 um, the kit's area and edge terms), in the
 * layout's common-centroid array. The 1.85 um2 unit is above the 1.3 um2 of MIM.f.
-xc0p1 l0p platep cap_cmim w=1.32u l=1.405u
-xc0n1 l0n platen cap_cmim w=1.32u l=1.405u
-xc1p1 l1p platep cap_cmim w=1.32u l=1.405u
-xc1p2 l1p platep cap_cmim w=1.32u l=1.405u
-xc1n1 l1n platen cap_cmim w=1.32u l=1.405u
-xc1n2 l1n platen cap_cmim w=1.32u l=1.405u
-xc2p1 l2p platep cap_cmim w=1.32u l=1.405u
-xc2p2 l2p platep cap_cmim w=1.32u l=1.405u
-xc2p3 l2p platep cap_cmim w=1.32u l=1.405u
-xc2p4 l2p platep cap_cmim w=1.32u l=1.405u
-xc2n1 l2n platen cap_cmim w=1.32u l=1.405u
-xc2n2 l2n platen cap_cmim w=1.32u l=1.405u
-xc2n3 l2n platen cap_cmim w=1.32u l=1.405u
-xc2n4 l2n platen cap_cmim w=1.32u l=1.405u
-xc3p1 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p2 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p3 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p4 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p5 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p6 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p7 l3p platep cap_cmim w=1.32u l=1.405u
-xc3p8 l3p platep cap_cmim w=1.32u l=1.405u
-xc3n1 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n2 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n3 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n4 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n5 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n6 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n7 l3n platen cap_cmim w=1.32u l=1.405u
-xc3n8 l3n platen cap_cmim w=1.32u l=1.405u
-xc4p1 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p2 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p3 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p4 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p5 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p6 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p7 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p8 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p9 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p10 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p11 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p12 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p13 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p14 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p15 l4p platep cap_cmim w=1.32u l=1.405u
-xc4p16 l4p platep cap_cmim w=1.32u l=1.405u
-xc4n1 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n2 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n3 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n4 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n5 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n6 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n7 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n8 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n9 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n10 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n11 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n12 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n13 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n14 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n15 l4n platen cap_cmim w=1.32u l=1.405u
-xc4n16 l4n platen cap_cmim w=1.32u l=1.405u
-xc5p1 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p2 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p3 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p4 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p5 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p6 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p7 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p8 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p9 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p10 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p11 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p12 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p13 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p14 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p15 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p16 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p17 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p18 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p19 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p20 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p21 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p22 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p23 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p24 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p25 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p26 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p27 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p28 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p29 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p30 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p31 l5p platep cap_cmim w=1.32u l=1.405u
-xc5p32 l5p platep cap_cmim w=1.32u l=1.405u
-xc5n1 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n2 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n3 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n4 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n5 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n6 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n7 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n8 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n9 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n10 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n11 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n12 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n13 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n14 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n15 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n16 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n17 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n18 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n19 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n20 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n21 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n22 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n23 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n24 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n25 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n26 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n27 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n28 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n29 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n30 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n31 l5n platen cap_cmim w=1.32u l=1.405u
-xc5n32 l5n platen cap_cmim w=1.32u l=1.405u
+xc0p1 platep l0p cap_cmim w=1.32u l=1.405u
+xc0n1 platen l0n cap_cmim w=1.32u l=1.405u
+xc1p1 platep l1p cap_cmim w=1.32u l=1.405u
+xc1p2 platep l1p cap_cmim w=1.32u l=1.405u
+xc1n1 platen l1n cap_cmim w=1.32u l=1.405u
+xc1n2 platen l1n cap_cmim w=1.32u l=1.405u
+xc2p1 platep l2p cap_cmim w=1.32u l=1.405u
+xc2p2 platep l2p cap_cmim w=1.32u l=1.405u
+xc2p3 platep l2p cap_cmim w=1.32u l=1.405u
+xc2p4 platep l2p cap_cmim w=1.32u l=1.405u
+xc2n1 platen l2n cap_cmim w=1.32u l=1.405u
+xc2n2 platen l2n cap_cmim w=1.32u l=1.405u
+xc2n3 platen l2n cap_cmim w=1.32u l=1.405u
+xc2n4 platen l2n cap_cmim w=1.32u l=1.405u
+xc3p1 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p2 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p3 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p4 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p5 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p6 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p7 platep l3p cap_cmim w=1.32u l=1.405u
+xc3p8 platep l3p cap_cmim w=1.32u l=1.405u
+xc3n1 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n2 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n3 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n4 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n5 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n6 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n7 platen l3n cap_cmim w=1.32u l=1.405u
+xc3n8 platen l3n cap_cmim w=1.32u l=1.405u
+xc4p1 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p2 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p3 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p4 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p5 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p6 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p7 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p8 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p9 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p10 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p11 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p12 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p13 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p14 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p15 platep l4p cap_cmim w=1.32u l=1.405u
+xc4p16 platep l4p cap_cmim w=1.32u l=1.405u
+xc4n1 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n2 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n3 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n4 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n5 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n6 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n7 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n8 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n9 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n10 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n11 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n12 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n13 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n14 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n15 platen l4n cap_cmim w=1.32u l=1.405u
+xc4n16 platen l4n cap_cmim w=1.32u l=1.405u
+xc5p1 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p2 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p3 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p4 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p5 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p6 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p7 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p8 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p9 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p10 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p11 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p12 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p13 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p14 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p15 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p16 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p17 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p18 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p19 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p20 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p21 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p22 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p23 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p24 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p25 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p26 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p27 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p28 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p29 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p30 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p31 platep l5p cap_cmim w=1.32u l=1.405u
+xc5p32 platep l5p cap_cmim w=1.32u l=1.405u
+xc5n1 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n2 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n3 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n4 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n5 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n6 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n7 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n8 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n9 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n10 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n11 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n12 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n13 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n14 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n15 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n16 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n17 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n18 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n19 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n20 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n21 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n22 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n23 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n24 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n25 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n26 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n27 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n28 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n29 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n30 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n31 platen l5n cap_cmim w=1.32u l=1.405u
+xc5n32 platen l5n cap_cmim w=1.32u l=1.405u
 
 .ends kl_trim

@@ -15,7 +15,7 @@ Block diagram
                                (P1, source       (P2)              (P1)              (P2, load termination,
                                 termination)                                          trim charge)
   CLK, RST_N --> phase generator --> P1 P1E P2 P2E and complements, reset drive, to every switch
-  IBIAS --> bias network --> OTA bias lines, VCMI               TRIM[5:0], TRIM_SIGN, VREFP, VREFN --> trim array
+  IBIAS --> bias network --> OTA bias lines, VCMI, vcmr         TRIM[5:0], TRIM_SIGN, VREFP, VREFN --> trim array
 
 Ports
 -----
@@ -109,7 +109,7 @@ The input-referred offset is trimmed once in production at 27 C and 1.2 V, with 
 3. It computes the code nearest to the offset over the measured LSB, clamped to -63 to +63.
 4. It writes that code to the pins and reads the output once more to verify it, unless the code is one already read.
 
-A read is taken as the mean of the last two ADC samples, and it fails when the output still moves by more than 2% of an LSB over its last clock period. The code is sign and magnitude, with TRIM_SIGN high for negative codes, and a positive code raises the output. The LSB is 0.25 mV on the schematic and about 0.31 mV with integrator 4 extracted, whose top-plate wiring adds to each unit capacitor.
+A read is taken as the mean of the last two ADC samples, and it fails when the output still moves by more than 2% of an LSB over its last clock period. The code is sign and magnitude, with TRIM_SIGN high for negative codes, and a positive code raises the output. The LSB is 0.25 mV on the schematic and about 0.31 mV with integrator 4 extracted, whose drawn units and wiring add to each unit capacitor.
 
 The procedure does not yet give a verdict. A die whose offset lies beyond the span is clamped at +/-63 and passes, and the verify read has no pass limit.
 
@@ -120,10 +120,17 @@ Overload
 
 A 0.8 V differential step, twice the full-scale peak, held for 20 us takes the input above the range of the switches at 1.08 V. After it is released, the output comes back within 1 mV of its settled level, and every integrator's output common mode returns to where it was before the step. The overload rows in the table above give the figures at the slow and fast corners. A linear ladder takes 53 us to come within 1 mV of a 0.8 V step (model), because its slowest pole pair rings with a 21.7 us period and a 7.5 to 8.3 us decay.
 
+Common mode and supply
+----------------------
+
+Each OTA's switched-capacitor CMFB refreshes its capacitors to VCM less vcmr, and vcmr comes from a replica half OTA in the bias network whose top source takes its gate from its own output. That top source carries exactly the replica sink's current less its pair's, so at vcmr every OTA's top sources balance their sinks against their pair with the outputs at VCM, whatever the ratios of the bias mirrors. The ``common_mode_integrator`` rows give the settled output common mode of each integrator at the three corners, with integrator 4 extracted. Mismatch between the replica and an OTA moves that OTA's common mode by a sigma of about 2 to 3 mV (four seeds at typ_1p20V_27C, ``signoff sim``).
+
+The supply bench puts 20 mV on VDD at 200 kHz and at 1.98 MHz with the input shorted, integrator 4 extracted and two mismatch seeds, and reads the differential output at the ADC instants. The 1.98 MHz ripple lands on 20 kHz, inside the passband, where the filter's 0 dB gain makes the output figure the input-referred one. The 200 kHz ripple stays at 200 kHz, in the stop band. There the table compares the supply tone with the output ripple, since referring that ripple through the stop band's 47 dB of attenuation would describe an input tone that is not there. Referred that way, the 200 kHz figure would be 47 dB lower.
+
 Layout
 ------
 
-Integrator 4 is drawn by ``layout/kl_integrator4.py``, extracted and simulated back in every filter bench. It passes the kit's DRC and LVS.
+Integrator 4 is drawn by ``layout/kl_integrator4.py``, extracted and simulated back in every filter bench. It passes the kit's DRC and LVS. Every band is drawn symmetric about one centre line, the N half as the mirror image of the P half, with mirror-image risers and straps on both sides, so that each differential net and its twin have the same wiring. Every capacitor has its Metal5 bottom plate on its driven side. The layout script prints the P and N wiring capacitance of each pair, estimated to the substrate from the kit's extraction coefficients. Summed from the extracted netlist, the right plates rpp and rpn carry 440.0 and 440.1 fF and the virtual grounds 362.5 and 362.0 fF.
 
 .. image:: kl_integrator4_layout.png
 

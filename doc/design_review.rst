@@ -157,3 +157,73 @@ The change of the CMFB from the sinks to the top sources was read by one fresh r
      - low
      - Recorded in ``kl_bias``. It is the likely cause of the common-mode miss at the crossings.
      - ``make crossings``, listed in ``signoff/pending``
+
+Review of the drawn integrator
+------------------------------
+
+The landing that drew integrator 4 was read by one reviewer with the netlists, the layout script and the recorded runs. Its findings R17, R18 and R24 concern the circuit and the layout, and are fixed as below. R19 to R23 concern the benches and the trim procedure and are not yet taken up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - The CMFB refreshed to vcm - vbp, so the output common mode sat off VCM by the gate shift that the top sources needed to carry the sinks' current less the pair's (25 - 20 uA). The review's run at fast_1p32V_105C put the schematic's outputs 11 to 13 mV low and the extracted integrator 4 about 21 mV lower still. Our start-up bench at that corner, before the change, ended start a with integrators 1 to 3 at -7 to -8 mV and the extracted integrator 4 at -26 mV.
+     - high
+     - The bias network now holds a replica half OTA whose top source takes its gate from its own output (``vcmr``), and every CMFB refreshes to vcm - vcmr, so the top sources balance the sinks against the pair with the outputs at VCM by construction. The extracted integrator's extra shift was clock charge: its refresh plates ran beside the P1 complement line (5 fF), which left charge on the CMFB node every clock. Grounding those couplings in a copy of the old extracted netlist took 11.7 of its 12.9 mV away (integrator 4 alone, ff, 27 C, 1.2 V). The CMFB's plates and its sense node now run on shielded tracks, where every clock coupling is under 1.2 fF. The sink and tail mirror references are not moved to their drain voltages (finding M5 below).
+     - rows ``common_mode_integrator1`` to ``4`` at every corner with integrator 4 extracted, ``cmfb_startup``, ``make crossings``
+   * - R18
+     - Integrator 4 was drawn asymmetric. rpn carried 482 fF of wiring against 424 fF on rpp, and the filter with no mismatch read -249 to +356 uV at ff, following its output common mode at about 27 uV per mV. Every capacitor had its Metal5 bottom plate on the virtual-ground or right-plate side, and the boost gates ran unshielded and unequal.
+     - high
+     - Every band is mirror-symmetric about one centre line, N half on the left drawn as the mirror image of the P half. A net and its twin take mirror-image riser columns, twins needing two tracks alternate which takes the lower one from channel to channel, and VDD and VSS have a strap on each side. Every capacitor names its TopMetal1 plate first and has its bottom plate on the driven side (output or left plate). The boost gates and the CMFB nets join the summing nodes on shielded tracks. Internal nets carry text labels. The layout script prints the P and N wiring of each pair: 92.2 against 92.3 fF on rpp and rpn, 66.9 against 66.6 fF on vgn and vgp. Summed from the extracted netlist, rpp and rpn carry 440.0 and 440.1 fF, vgn and vgp 362.5 and 362.0 fF. The script keeps its channel router, so it is not shorter.
+     - row ``zero_input_offset`` at every corner with integrator 4 extracted, the layout script's wiring report, LVS
+   * - R24
+     - The output common mode follows VDD at 0.99 V/V at 1 MHz, and an asymmetric layout turns that into a differential error, so supply ripple near 2 MHz lands in band. No row bounded it.
+     - medium
+     - A supply bench puts 20 mV on VDD at 200 kHz and at 1.98 MHz with a shorted input, integrator 4 extracted and two fixed mismatch seeds. The symmetric layout keeps the conversion small.
+     - rows ``supply_rejection_200k`` and ``supply_rejection_1m98``
+
+Review of the common-mode reference
+-----------------------------------
+
+The replica half OTA changes the architecture, so it was reviewed before it was designed in, against the specification and the change, by working concrete cases through it. This machine has no second reviewer (the subagents tool that would provide one is not installed), so the cases were worked by the same session that made the change. That falls short of the specification's independent reviewer, and we record it here. Operating points of the bias network with one OTA under a common-mode servo were run at the corners and crossings below, with ngspice on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Headroom. The replica's PMOS cascode has its drain at vcmr, a top-source Vsg under VDD, where the OTA's has an output at 0.6 V. At ff, 105 C its margin over the model's Vdsat is -5 mV at 1.32 V and 0 mV at 1.08 V (tt 27 C 93 mV, ss 0 C 155 mV). It then passes the top source's current with a few mV less drain voltage, and the outputs sit 1.5 to 3.7 mV low at fast_1p32V_105C. Every other replica device keeps at least 59 mV.
+     - low
+     - Accepted. A lower cascode gate for the replica alone would take the same voltage from its top source.
+     - rows ``common_mode_integrator1`` to ``4`` at fast_1p32V_105C, ``make crossings``
+   * - M2
+     - Start-up. The replica has no zero-current state. With its top source off, the sink (25 uA) outweighs the tail (20 uA) and pulls vcmr down until the top source conducts. With vcmr at 0 V the top source drives it up. Its tail and sink take their gates from the bias lines, which start from IBIAS alone.
+     - none found
+     - None needed.
+     - ``cmfb_startup`` at slow_1p08V_0C, 3.75 us with the extracted integrator 4
+   * - M3
+     - Common-mode loop in both phases. In P1 the eight refresh capacitors (1.6 pF) share their charge with vcmr, which has 2 pF of its own and about 17 kOhm from its diode, so it recovers within about 35 ns of a 250 ns phase. In steady state the refresh plates return each clock with the same charge, so the kick is near zero.
+     - none found
+     - None needed.
+     - rows ``cm_phase_margin_integrator1`` to ``4`` (94.5 to 97.7 degrees at slow_1p08V_0C)
+   * - M4
+     - Mismatch. The replica and each OTA differ by their own mismatch, which moves that OTA's output common mode. Four seeds at typ_1p20V_27C read -5.3 to +2.4 mV over the four integrators (sigma about 2 to 3 mV over so few seeds).
+     - low
+     - None. Three sigma stays near the +/-10 mV of the architecture.
+     - a four-seed run of the power bench (``signoff sim --samples 4``), outside CI
+   * - M5
+     - The sinks' and tails' mirror references still sit away from their devices' drain voltages. The sinks' reference drain sits 0.03 to 0.12 V under the folding level, so the sinks carry 2.4% (typical) to 8% (ff, 105 C) over their ratio, and the tails, whose reference has 0.19 V of Vsd against their 0.36 to 0.71 V, carry 5 to 12% over. The tail's drain voltage minus its gate drive runs from -0.1 to +0.4 V over the corners, and the sinks' reference at ff, 105 C has its gate (0.16 V) under the folding level (0.25 V), so no diode or cascode connection reaches either drain voltage at every corner. Each would take an amplifier loop with two high-impedance nodes and its own compensation.
+     - low
+     - Not fixed. The replica balances whatever the mirrors give, so these errors no longer reach the common mode. They move gm and power, which the settling, gain, noise and power rows hold.
+     - listed in ``signoff/pending`` as ``mirror_references_at_drain_voltage``

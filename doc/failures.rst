@@ -178,3 +178,18 @@ Overload read against the level before the step
 -----------------------------------------------
 
 The first overload bench measured the recovery against the output just before the step, 1.2 us after the reset release. At fast_1p32V_105C that level was -1.26 mV while the settled output was +0.25 mV, because the output was still leaving its reset state, so the output never came within 1 mV of it and the bench gave no figure (``signoff sim``, integrator 4 extracted). The settled output is now the mean over the run's last ringing period, 80 us after the release, and the bench fails if the output still moves by a quarter of the band over its last 5 us. The common-mode check has the same hazard. Taken over the microsecond before a step at 4 us, the output common modes had moved 2.33 mV by the end at fast_1p32V_105C, against 0.75 mV with the step at 6 us, so the step starts at 6 us.
+
+Output common mode set by mirror ratios
+---------------------------------------
+
+With the CMFB refreshed to vcm - vbp, the start-up bench at fast_1p32V_105C ended its supply-ramp start with integrators 1 to 3 at -7 to -8 mV from VCM and the extracted integrator 4 at -26 mV, outside the bench's own 20 mV band. The top sources carry the sinks' current less the pair's, and at that corner the sinks and the tail run 8% and 12% over their ratios, so the top sources needed their gates 8 mV or more away from vbp. The CMFB now refreshes to vcmr, the output of a replica half OTA in the bias network whose top source takes its gate from its own output. On the schematic the four output common modes then sit within -3.3 to +0.2 mV of VCM at the three corners (power bench, ``signoff sim --schematic``).
+
+Common mode moved by clock charge in the drawn CMFB
+---------------------------------------------------
+
+Integrator 4 alone, with zero input at ff, 27 C and 1.2 V, sat 12.9 mV lower as extracted than as a schematic (590.0 against 602.9 mV, plain ngspice on a copy of the old extracted netlist), with its CMFB node within 1 mV of the schematic's. Copies of the extracted netlist with chosen coupling capacitors moved to ground split the term. The CMFB node's own couplings gave 2.3 mV, almost all from clock lines. The refresh and sharing plates gave 11.7 mV, mainly from 5 fF between the refresh plate rp and the P1 complement line, whose rising edge left charge on rp as its switch opened, charge that the next P2 then shared into the CMFB node. The CMFB's nets now run on shielded tracks, every clock coupling of those nets is under 1.2 fF as extracted, and the extracted integrator 4 sits within 1 mV of the schematic at fast_1p32V_105C (-2.5 against -1.5 mV).
+
+Offset from asymmetric routing
+------------------------------
+
+The first drawn integrator 4 left an offset with no mismatch at all, -249 to +356 uV at ff, because its general router gave the P and N halves of each differential net different wiring (rpn 482 fF, rpp 424 fF). The layout is now drawn as mirror images about one centre line, with mirror-image risers and alternating track order, and the layout script prints the P and N wiring of every pair. The zero-input read of the trim span bench at fast_1p32V_105C is now 4.2 uV with integrator 4 extracted.

@@ -11,8 +11,8 @@ The first circuit put the common-mode input on most of the folding sinks (21 of 
 In a folded cascode every current source at the folding node reaches the input in proportion to its gm over the pair's gm. The sinks carry the pair current plus the cascode current, and the 0.2 V folding level keeps them near moderate inversion, so their gm cannot fall much below the pair's. Area is then the only lever, and a sink of several hundred square microns cannot also be the common-mode control, because its gate capacitance would swamp the 0.2 pF sense capacitors. We therefore moved the common-mode control to the top sources, which carry only 5 uA.
 
 - The sinks are fixed at vbn, 90/3 um each (ten 9/3 um fingers, 2.5 bias units).
-- The top sources are controlled by the CMFB. They are two 10/1 um fingers each, the density of the PMOS bias unit, so the loop settles with cmfb on vbp and the outputs on VCM.
-- The CMFB refresh capacitors are charged to VCM less vbp.
+- The top sources are controlled by the CMFB. They are two 10/1 um fingers each, as is the top source of the replica half OTA in the bias network, which sets vcmr to the gate level at which they balance the sinks against the pair with the outputs at VCM.
+- The CMFB refresh capacitors are charged to VCM less vcmr. An earlier version charged them to VCM less vbp, which left the outputs off VCM by the gate shift that the mirror ratio errors called for ("Output common mode set by mirror ratios" in ``doc/failures.rst``).
 - With the pair cut off, the CMFB can still raise the top sources above the 25 uA that the sinks draw, so the outputs recover from either rail.
 
 The input pair is 120/1 um. A 180/1 um pair took the offset sigma down by a further 10% but cost 5 degrees of phase margin at the fast corner, through the pair's drain capacitance on the folding node.
@@ -39,4 +39,4 @@ At the ends of the output swing the four saturation voltages do not fit. At 1.08
 Supply rejection
 ----------------
 
-With the CMFB on the top sources, the output common mode follows VDD above the refresh corner, because the top-source gates ride on capacitors to the outputs while their sources sit on VDD. A short AC run of one OTA with the refresh modelled as its switched-capacitor resistance gave 0.34, 0.88 and 0.99 V of output common mode per volt on VDD at 0.1, 0.5 and 1 MHz at slow_1p08V_0C, where the first circuit gave about 0.02. Differential signals are not affected to first order, and the ADC samples differentially. A supply ripple of 20 mV at MHz still moves both outputs by 20 mV and so eats into the swing headroom. No row bounds this yet.
+With the CMFB on the top sources, the output common mode follows VDD above the refresh corner, because the top-source gates ride on capacitors to the outputs while their sources sit on VDD. A short AC run of one OTA with the refresh modelled as its switched-capacitor resistance gave 0.34, 0.88 and 0.99 V of output common mode per volt on VDD at 0.1, 0.5 and 1 MHz at slow_1p08V_0C, where the first circuit gave about 0.02. Differential signals are not affected to first order, and the ADC samples differentially. A supply ripple of 20 mV at MHz still moves both outputs by 20 mV and so eats into the swing headroom. The supply bench bounds what of it reaches the differential output, with rows at 200 kHz and 1.98 MHz.

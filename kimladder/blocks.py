@@ -44,7 +44,7 @@ OTA_FIXTURE = """
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
 ib vdd ibias {ibias}
-xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd 0 kl_bias
 xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota
 * unity-gain servo with a drive in the loop, and a common-mode servo onto the top sources
 vdrive drive 0 0 ac 1
@@ -60,7 +60,7 @@ cloadn outn 0 1p
 GM_FIXTURE = """
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias
+xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd 0 kl_bias
 xota ip in outp outn vbp vbp vbpc vbnc vbn vdd 0 kl_ota
 * outputs held at VCM, so the short-circuit current gives gm and the inputs their capacitance
 vholdp outp 0 {vcm}

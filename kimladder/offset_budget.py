@@ -103,7 +103,7 @@ def trim_capacitance(text):
     total = 0.0
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 4 and words[3] == "cap_cmim" and words[2] == "platep":
+        if len(words) >= 4 and words[3] == "cap_cmim" and "platep" in words[1:3]:
             sizes = dict(SIZE.findall(line))
             if set(k.lower() for k in sizes) != {"w", "l"}:
                 raise BudgetError(f"trim capacitor without w and l: {line.strip()}")
@@ -150,7 +150,7 @@ def bench_deck(header, netlist, devices):
         "vdd vdd 0 {vdd}",
         "vcm cm 0 {vcm}",
         "ib vdd ibias {ibias}",
-        "xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 kl_bias",
+        "xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd 0 kl_bias",
         "xota ip in outp outn cmfb vbp vbpc vbnc vbn vdd 0 kl_ota",
         "* unity-gain servo around the OTA and a common-mode servo onto the top sources",
         "esp ip vcmi outn cm 1",

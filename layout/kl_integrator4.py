@@ -40,8 +40,11 @@ VIA_END = 50         # metal endcap beyond a via
 RAIL = 480
 
 # POWER STRAPS
-VDD_STRAP = (-6000, -5000)
-VSS_STRAP = (-4000, -3000)
+# A VDD and a VSS strap on each side, mirror images about the centre line, outside the widest
+# band by these distances.
+VDD_STRAP_GAP = (5000, 6000)
+VSS_STRAP_GAP = (3000, 4000)
+STRAPS = {}
 
 # LATCH-UP AND WIDE-LINE LIMITS
 LU_B_LIMIT = 20.0
@@ -148,8 +151,22 @@ SWITCH_VDD_RAIL = (3630, 4110)
 SWITCH_NTAP = 3720
 
 
-def switch(cell, x0, a, b, on, off):
+def switch(band, x0, a, b, on, off, mirrored=False):
+    """One switch in its own cell, drawn mirror-imaged on the N side of the row."""
     DRAWN.append(("kl_switch", (a, b, on, off)))
+    cell = layout.create_cell(f"switch_{len(DRAWN)}")
+    if mirrored:
+        place(band, cell, x0 + SWITCH_PITCH, 0, rotation=2, mirror=True)
+    else:
+        place(band, cell, x0, 0)
+    pins = switch_shapes(cell, a, b, on, off)
+    for pin in pins:
+        pin.x = x0 + (SWITCH_PITCH - pin.x if mirrored else pin.x)
+    return pins
+
+
+def switch_shapes(cell, a, b, on, off):
+    x0 = 0
     nmos = pcell("nmos", w=um(1500), l=um(500), ng=1)
     pmos = pcell("pmos", w=um(3000), l=um(180), ng=1)
     place(cell, nmos, x0 + 2400, 700, rotation=1)
@@ -175,10 +192,11 @@ def switch(cell, x0, a, b, on, off):
 
 
 def switch_row(cell, x0, switches):
-    """Switches side by side, with the substrate tie and VSS rail below and the NWell tie and VDD rail above."""
+    """Switches side by side, with the substrate tie and VSS rail below and the NWell tie and VDD rail above.
+    The left half is drawn mirror-imaged, so that each switch is the mirror image of its twin."""
     pins = []
     for k, (a, b, on, off) in enumerate(switches):
-        pins += switch(cell, x0 + k * SWITCH_PITCH, a, b, on, off)
+        pins += switch(cell, x0 + k * SWITCH_PITCH, a, b, on, off, mirrored=k < len(switches) // 2)
     x1 = x0 + len(switches) * SWITCH_PITCH
     tie_strip(cell, "p", x0 + 200, x1 - 200, 90)
     tie_strip(cell, "n", x0 + 200, x1 - 200, SWITCH_NTAP)
@@ -188,14 +206,31 @@ def switch_row(cell, x0, switches):
     return pins, x1
 
 
+RAILS = []
+
+
 def rail(cell, net, x0, x1, y0, height=RAIL):
-    """A Metal1 rail; VDD and VSS rails run on to their strap."""
-    strap = {"vdd": VDD_STRAP, "vss": VSS_STRAP}.get(net)
-    start = strap[0] if strap else x0
-    rect(cell, "m1", start, y0, x1, y0 + height)
-    if strap:
-        rect(cell, "m2", strap[0], y0, strap[1], y0 + height)
-        strap_vias(cell, strap, y0, y0 + height)
+    """A Metal1 rail; VDD and VSS rails are run on to both their straps once the band is placed."""
+    rect(cell, "m1", x0, y0, x1, y0 + height)
+    if net in ("vdd", "vss"):
+        RAILS.append((cell, net, x0, x1, y0, height))
+
+
+def set_straps(width):
+    half = width // 2
+    for net, gap in (("vdd", VDD_STRAP_GAP), ("vss", VSS_STRAP_GAP)):
+        STRAPS[net] = [(-half - gap[1], -half - gap[0]), (half + gap[0], half + gap[1])]
+
+
+def rails_to_straps(band, x_band, y_band):
+    for cell, net, x0, x1, y0, height in RAILS:
+        if cell.cell_index() != band.cell.cell_index():
+            continue
+        (left, _), (_, right) = STRAPS[net]
+        rect(top, "m1", left, y_band + y0, x_band + x0, y_band + y0 + height)
+        rect(top, "m1", x_band + x1, y_band + y0, right, y_band + y0 + height)
+        for strap in STRAPS[net]:
+            strap_vias(top, strap, y_band + y0, y_band + y0 + height)
 
 
 # ============================================================================
@@ -255,10 +290,21 @@ def mos_unit(cell, kind, w, l, ng, x0, net_s, net_d, net_g, rail_net):
 
 
 def mos_row(cell, kind, rail_net, x0, units):
-    """units: (w, l, ng, source, drain, gate), dummies having every net on the rail."""
+    """units: (w, l, ng, source, drain, gate, mirrored), dummies having every net on the rail.
+    A mirrored unit is drawn in its own cell and placed mirror-imaged about its own centre."""
     pins, x, tops = [], x0 + 600, []
-    for w, l, ng, net_s, net_d, net_g in units:
-        unit_pins, right, top_edge = mos_unit(cell, kind, w, l, ng, x, net_s, net_d, net_g, rail_net)
+    for w, l, ng, net_s, net_d, net_g, mirrored in units:
+        if not mirrored:
+            unit_pins, right, top_edge = mos_unit(cell, kind, w, l, ng, x, net_s, net_d, net_g, rail_net)
+        else:
+            unit = layout.create_cell(f"unit_{len(tops)}_{net_d.replace('.', '_')}")
+            unit_pins, right, top_edge = mos_unit(unit, kind, w, l, ng, 0, net_s, net_d, net_g, rail_net)
+            box = unit.bbox()
+            axis = x + box.left + right
+            place(cell, unit, axis, 0, rotation=2, mirror=True)
+            for pin in unit_pins:
+                pin.x = axis - pin.x
+            right = x + right
         pins += unit_pins
         tops.append(top_edge)
         x = right + UNIT_GAP
@@ -319,7 +365,15 @@ def cap_half(w):
     return max(w // 2 + 20, 820)
 
 
-def cap_unit(cell, cx, y_bottom, w, l, top_net, bottom_net):
+def cap_unit(cell, cx, y_bottom, w, l, top_net, bottom_net, mirrored=False):
+    """One unit centred on cx; a mirrored unit is drawn in its own cell and placed mirror-imaged."""
+    if mirrored:
+        unit = layout.create_cell(f"cap_{len(DRAWN)}_{cx}_{y_bottom}")
+        place(cell, unit, cx, 0, rotation=2, mirror=True)
+        pins = cap_unit(unit, 0, y_bottom, w, l, top_net, bottom_net)
+        for pin in pins:
+            pin.x = cx - pin.x
+        return pins
     mim = pcell("cmim", w=um(w), l=um(l))
     place(cell, mim, cx - w // 2, y_bottom)
     half = cap_half(w)
@@ -340,15 +394,16 @@ def cap_unit(cell, cx, y_bottom, w, l, top_net, bottom_net):
 
 
 def cap_row(cell, x0, units, pitch=None):
-    """units: (w, l, top, bottom); on a fixed pitch, or packed by their TopMetal1."""
+    """units: (w, l, top, bottom); on a fixed pitch, or packed by their TopMetal1. The left half
+    is drawn mirror-imaged."""
     pins, cx, previous = [], x0, None
     y_bottom = ISLAND[0] + 100
-    for w, l, top_net, bottom_net in units:
+    for k, (w, l, top_net, bottom_net) in enumerate(units):
         if pitch:
             cx = x0 + pitch // 2 if previous is None else cx + pitch
         else:
             cx = x0 + cap_half(w) if previous is None else cx + cap_half(previous) + CAP_GAP + cap_half(w)
-        pins += cap_unit(cell, cx, y_bottom, w, l, top_net, bottom_net)
+        pins += cap_unit(cell, cx, y_bottom, w, l, top_net, bottom_net, mirrored=k < len(units) // 2)
         previous = w
     x1 = cx + (pitch // 2 if pitch else cap_half(previous))
     return pins, x1
@@ -422,15 +477,33 @@ def switches(paths):
 
 
 # SWITCH ORDER
-# Each side of the integrator mirrors the other about the output reset switch.
-SWITCHES_INTEGRATOR = ["xsrsp", "xsrpn1", "xsrpn2", "xsf3n1", "xsf3n2", "xsdan1", "xsdan2", "xsrso",
-                       "xsdap2", "xsdap1", "xsf3p2", "xsf3p1", "xsrpp2", "xsrpp1", "xsrsn"]
-SWITCHES_CMFB = ["xcmfb.xs1p", "xcmfb.xs3p", "xcmfb.xs2p", "xcmfb.xs4p",
-                 "xcmfb.xs4n", "xcmfb.xs2n", "xcmfb.xs3n", "xcmfb.xs1n"]
-SWITCHES_TRIM = ["xtrim.xsra1", "xtrim.xsra2", "xtrim.xsrb1", "xtrim.xsrb2",
-                 "xtrim.xssp1", "xtrim.xssp2", "xtrim.xssn1", "xtrim.xssn2"]
+# Each row mirrors its N half on the left onto its P half on the right.
+SWITCHES_INTEGRATOR = ["xcmfb.xs1n", "xcmfb.xs3n", "xcmfb.xs2n", "xcmfb.xs4n",
+                       "xsrsp", "xsrpn1", "xsrpn2", "xsf3n1", "xsf3n2", "xsdan1", "xsdan2", "xsrso",
+                       "xsdap2", "xsdap1", "xsf3p2", "xsf3p1", "xsrpp2", "xsrpp1", "xsrsn",
+                       "xcmfb.xs4p", "xcmfb.xs2p", "xcmfb.xs3p", "xcmfb.xs1p"]
+SWITCHES_TRIM = []
+for bit in reversed(range(6)):
+    SWITCHES_TRIM += [f"xtrim.xsv{bit}n", f"xtrim.xsb{bit}n"]
+SWITCHES_TRIM += ["xtrim.xssn2", "xtrim.xssn1", "xtrim.xsrb2", "xtrim.xsrb1",
+                  "xtrim.xsra1", "xtrim.xsra2", "xtrim.xssp1", "xtrim.xssp2"]
 for bit in range(6):
-    SWITCHES_TRIM += [f"xtrim.xsb{bit}p", f"xtrim.xsv{bit}p", f"xtrim.xsb{bit}n", f"xtrim.xsv{bit}n"]
+    SWITCHES_TRIM += [f"xtrim.xsb{bit}p", f"xtrim.xsv{bit}p"]
+
+# TWIN NETS
+# The mirror image of each net of the P half; every other net is its own twin.
+PAIRS = [("outp", "outn"), ("vgn", "vgp"), ("rpp", "rpn"), ("lf3p", "lf3n"), ("ldap", "ldan"),
+         ("fromn3", "fromp3"), ("vrefp", "vrefn"), ("cmfb.lp", "cmfb.ln"), ("cmfb.rp", "cmfb.rn"),
+         ("trim.sp", "trim.sn"), ("trim.ra", "trim.rb"),
+         ("ota.foldp", "ota.foldn"), ("ota.topp", "ota.topn"), ("ota.gp", "ota.gn"),
+         ("ota.atp", "ota.atn"), ("ota.adp", "ota.adn")]
+PAIRS += [(f"trim.l{bit}p", f"trim.l{bit}n") for bit in range(6)]
+TWIN = {p: n for p, n in PAIRS} | {n: p for p, n in PAIRS}
+PAIRS_P = {p: True for p, _ in PAIRS} | {n: False for _, n in PAIRS}
+
+
+def twin(net):
+    return TWIN.get(net, net)
 INVERTERS = [f"xtrim.xinv{bit}" for bit in range(6)] + ["xtrim.xinvs"]
 
 
@@ -470,11 +543,11 @@ def main_array():
     Each quad of positions holds two units of a P capacitor on one diagonal and two of its N
     twin on the other, so every capacitor's centroid is the array's centre."""
     kinds = {
-        "ci": (UNIT, ("outp", "vgn"), ("outn", "vgp")),
-        "ci_part": (CI_PART, ("outp", "vgn"), ("outn", "vgp")),
-        "cf3": (UNIT, ("lf3p", "rpp"), ("lf3n", "rpn")),
-        "cf3_part": (CF3_PART, ("lf3p", "rpp"), ("lf3n", "rpn")),
-        "cda": (UNIT, ("ldap", "rpp"), ("ldan", "rpn")),
+        "ci": (UNIT, ("vgn", "outp"), ("vgp", "outn")),
+        "ci_part": (CI_PART, ("vgn", "outp"), ("vgp", "outn")),
+        "cf3": (UNIT, ("rpp", "lf3p"), ("rpn", "lf3n")),
+        "cf3_part": (CF3_PART, ("rpp", "lf3p"), ("rpn", "lf3n")),
+        "cda": (UNIT, ("rpp", "ldap"), ("rpn", "ldan")),
     }
     # quads by (row pair, column), from the left edge in towards the centre
     order = ["ci", "ci", "cf3", "ci", "cda", "ci", "cf3_part",
@@ -498,7 +571,7 @@ def main_array():
 
 def trim_array():
     """Per side 4 x 16 units of 3 fF: bits 5 to 2 in whole quads, bit 1 on one diagonal and bit 0
-    with one dummy on the other, then a ring of dummies. The N side mirrors the P side."""
+    with one dummy on the other, then a ring of dummies. The P side on the right mirrors the N side."""
     side = {}
     bits = [5] * 8 + [4] * 4 + [3] * 2 + [2] + [None]
     for bit, (one, two, three, four) in zip(bits, quads(4, 16)):
@@ -511,14 +584,14 @@ def trim_array():
     rows = []
     for r in range(-1, 5):
         units = []
-        for half in ("p", "n"):
+        for half in ("n", "p"):
             for c in range(-1, 17):
-                column = c if half == "p" else 15 - c
+                column = c if half == "n" else 15 - c
                 bit = side.get((r, column))
                 if bit is None:
                     units.append((*TRIM_UNIT, "vss", "vss"))
                 else:
-                    units.append((*TRIM_UNIT, f"trim.l{bit}{half}", "rpp" if half == "p" else "rpn"))
+                    units.append((*TRIM_UNIT, "rpp" if half == "p" else "rpn", f"trim.l{bit}{half}"))
         rows.append(units)
     return rows
 
@@ -589,30 +662,39 @@ def ota_net(net):
     return OTA_PORTS.get(net, "ota." + net)
 
 
-def ota_unit(name, fingers=None, width=None):
+def ota_unit(name, fingers=None, width=None, mirrored=False):
     kind, w, l, ng, d, g, s, b = OTA[name]
-    return (width or w, l, fingers or ng, ota_net(s), ota_net(d), ota_net(g))
+    return (width or w, l, fingers or ng, ota_net(s), ota_net(d), ota_net(g), mirrored)
+
+
+def mirrored_row(names):
+    """Units in the order given, the left half drawn mirror-imaged; the P half sits on the right."""
+    return [ota_unit(name, mirrored=k < len(names) // 2) for k, name in enumerate(names)]
 
 
 def ota_pair_row():
-    """The input pair in A B B A halves with a dummy finger at each end, in its own NWell on tail."""
+    """The input pair in eight units of alternating halves with a dummy finger at each end, in
+    its own NWell on tail. Alternation, unlike A B B A, makes each half the mirror image of the
+    other, so the two folding nodes get equal wiring. The centroids sit one unit apart."""
     kind, w, l, ng, d, g, s, b = OTA["inp"]
-    half = ng // 2
+    quarter = ng // 4
     dummy = (w // ng, l, 1, "ota.tail", "ota.tail", "ota.tail")
-    a, b_ = ota_unit("inp", half, w // 2), ota_unit("inn", half, w // 2)
-    return [dummy, a, b_, b_, a, dummy]
+    units = [(dummy, True)]
+    for k in range(8):
+        name = "inp" if k % 2 == 0 else "inn"
+        units.append((ota_unit(name, quarter, w // 4)[:6], k < 4))
+    units.append((dummy, False))
+    return [(*unit, mirrored) for unit, mirrored in units]
 
 
 def ota_p_row():
     """PMOS on VDD, mirrored about the tail."""
-    names = ["atp", "a1p", "a2p", "topp", "pcp", "tail", "pcn", "topn", "a2n", "a1n", "atn"]
-    return [ota_unit(name) for name in names]
+    return mirrored_row(["atn", "a1n", "a2n", "topn", "pcn", "tail", "pcp", "topp", "a2p", "a1p", "atp"])
 
 
 def ota_n_row():
     """NMOS on VSS, sinks and cascodes mirrored about the folding reference."""
-    names = ["a3p", "a4p", "ncp", "snkp", "refs", "reff", "snkn", "ncn", "a4n", "a3n"]
-    return [ota_unit(name) for name in names]
+    return mirrored_row(["a3n", "a4n", "ncn", "snkn", "reff", "refs", "snkp", "ncp", "a4p", "a3p"])
 
 
 # ============================================================================
@@ -625,30 +707,34 @@ class Band:
     def __init__(self, name, kind):
         self.name, self.kind = name, kind
         self.cell = layout.create_cell(name)
-        self.pins, self.x1 = [], 0
+        self.pins, self.x1, self.x = [], 0, 0
 
     def extent(self):
         box = self.cell.bbox()
         return box.bottom, box.top
+
+    def centre(self):
+        """Move the band so that its middle sits on the centre line at x = 0."""
+        self.x = -(self.x1 // 2)
+        for pin in self.pins:
+            pin.x += self.x
 
 
 def build_bands():
     bands = []
     check_ota_table()
 
-    band = Band("ota_nmos", "device")
-    inverter_pins, x1 = inverter_row(band.cell, 0, RAIL // 2, inverters(INVERTERS))
-    pins, x2 = mos_row(band.cell, "n", "vss", x1 + 3000, ota_n_row())
-    band.pins, band.x1 = inverter_pins + pins, x2
+    band = Band("inverters", "device")
+    band.pins, band.x1 = inverter_row(band.cell, 0, RAIL // 2, inverters(INVERTERS))
     bands.append(band)
 
-    band = Band("ota_pmos", "device")
-    pins, x1 = mos_row(band.cell, "p", "vdd", 0, ota_p_row())
-    more, x2 = mos_row(band.cell, "p", "ota.tail", x1 + 3000, ota_pair_row())
-    band.pins, band.x1 = pins + more, x2
-    bands.append(band)
+    for name, kind, rail_net, units in (("ota_nmos", "n", "vss", ota_n_row()), ("ota_pmos", "p", "vdd", ota_p_row()),
+                                        ("ota_pair", "p", "ota.tail", ota_pair_row())):
+        band = Band(name, "device")
+        band.pins, band.x1 = mos_row(band.cell, kind, rail_net, 0, units)
+        bands.append(band)
 
-    for name, paths in (("switches", SWITCHES_INTEGRATOR + SWITCHES_CMFB), ("trim_switches", SWITCHES_TRIM)):
+    for name, paths in (("switches", SWITCHES_INTEGRATOR), ("trim_switches", SWITCHES_TRIM)):
         band = Band(name, "device")
         band.pins, band.x1 = switch_row(band.cell, 0, switches(paths))
         bands.append(band)
@@ -656,8 +742,8 @@ def build_bands():
     band = Band("small_caps", "cap")
     cgp, cgn = ((w, l, ota_net(top_net), ota_net(bottom_net)) for w, l, top_net, bottom_net in (OTA_CAPS["cgp"], OTA_CAPS["cgn"]))
     dummy = (*CMFB_CAP, "vss", "vss")
-    units = [dummy, cgp, (*CMFB_CAP, "outp", "cmfb"), (*CMFB_CAP, "cmfb.lp", "cmfb.rp"),
-             (*CMFB_CAP, "cmfb.ln", "cmfb.rn"), (*CMFB_CAP, "outn", "cmfb"), cgn, dummy]
+    units = [dummy, cgn, (*CMFB_CAP, "cmfb", "outn"), (*CMFB_CAP, "cmfb.rn", "cmfb.ln"),
+             (*CMFB_CAP, "cmfb.rp", "cmfb.lp"), (*CMFB_CAP, "cmfb", "outp"), cgp, dummy]
     band.pins, band.x1 = cap_row(band.cell, 0, units)
     bands.append(band)
 
@@ -670,15 +756,16 @@ def build_bands():
         band = Band(f"main_row{k}", "cap")
         band.pins, band.x1 = cap_row(band.cell, 0, units, MAIN_PITCH)
         bands.append(band)
+
+    for band in bands:
+        band.centre()
+    set_straps(max(band.x1 for band in bands))
     return bands
 
 
 # ============================================================================
 # ROUTING
 # ============================================================================
-
-STRAP_X = {"vdd": (VDD_STRAP[0] + VDD_STRAP[1]) // 2, "vss": (VSS_STRAP[0] + VSS_STRAP[1]) // 2}
-
 
 def channel_pins(bands):
     """{channel: [(pin, band, direction)]}; channel k lies above band k."""
@@ -693,85 +780,175 @@ def channel_pins(bands):
 
 
 def choose_risers(bands, pins):
-    """One Metal4 riser for each net that reaches several channels, clear of capacitor rows."""
+    """Metal4 risers, clear of capacitor rows, for each net that reaches several channels. A net
+    and its twin take mirror-image columns, and a net that is its own twin takes a mirror-image
+    pair of risers, so that both halves see the same wiring."""
     spans = {}
     for channel, entries in pins.items():
         for pin, _, _ in entries:
-            if pin.net in STRAP_X:
+            if pin.net in STRAPS:
                 continue
             low, high = spans.setdefault(pin.net, {}).setdefault(channel, [pin.x, pin.x])
             spans[pin.net][channel] = [min(low, pin.x), max(high, pin.x)]
-    blocked = [(k, -600, band.x1 + 600) for k, band in enumerate(bands) if band.kind == "cap"]
-    width = max(band.x1 for band in bands)
-    columns = list(range(-20000, width + 20000, RISER_PITCH))
+    blocked = [(k, band.x - 600, band.x + band.x1 + 600) for k, band in enumerate(bands) if band.kind == "cap"]
+    reach_columns = (max(band.x1 for band in bands) // 2 + 20000) // RISER_PITCH
+    columns = [k * RISER_PITCH for k in range(-reach_columns, reach_columns + 1)]
     used = {}
-    risers = {}
-    for net in sorted((net for net in spans if len(spans[net]) > 1), key=lambda net: -(max(spans[net]) - min(spans[net]))):
-        low, high = min(spans[net]), max(spans[net])
 
-        def cost(x):
-            return sum(max(0, a - x, x - b) for a, b in spans[net].values())
+    def free(net, x, low, high):
+        if any(low + 1 <= k <= high + 1 and a <= x <= b for k, a, b in blocked):
+            return False
+        for column in reached(net, x):
+            if any(not (high < other_low or low > other_high) for other_low, other_high in used.get(column, [])):
+                return False
+        return True
 
-        best = None
-        for x in sorted(columns, key=cost):
-            if any(low + 1 <= k <= high + 1 and a <= x <= b for k, a, b in blocked):
-                continue
-            reach = QUIET_KEEP_OUT if net in QUIET else 0
-            neighbours = [x + k * RISER_PITCH for k in range(-reach, reach + 1)]
-            if any(not (high < other_low or low > other_high) for column in neighbours for other_low, other_high in used.get(column, [])):
-                continue
-            best = x
-            break
-        if best is None:
-            fail(f"no column is free for the riser of {net}")
+    def reached(net, x):
         reach = QUIET_KEEP_OUT if net in QUIET else 0
-        for column in [best + k * RISER_PITCH for k in range(-reach, reach + 1)]:
+        return [x + k * RISER_PITCH for k in range(-reach, reach + 1)]
+
+    def claim(net, x, low, high):
+        for column in reached(net, x):
             used.setdefault(column, []).append((low, high))
-        risers[net] = (best, low, high)
+
+    def release(net, x, low, high):
+        for column in reached(net, x):
+            used[column].remove((low, high))
+
+    def cost(net, x):
+        return sum(max(0, a - x, x - b) for a, b in spans[net].values())
+
+    risers = {}
+    multi = [net for net in spans if len(spans[net]) > 1]
+    for net in sorted(multi, key=lambda net: (-(max(spans[net]) - min(spans[net])), net)):
+        if net in risers:
+            continue
+        other = twin(net)
+        if other != net and other not in spans:
+            fail(f"{net} reaches several channels but its twin {other} does not")
+        low, high = min(spans[net]), max(spans[net])
+        best = None
+        for x in sorted(columns, key=lambda x: (cost(net, x) + cost(other, -x), abs(x), x)):
+            if x == 0 or not free(net, x, low, high):
+                continue
+            claim(net, x, low, high)
+            if free(other, -x, low, high):
+                best = x
+                break
+            release(net, x, low, high)
+        if best is None:
+            fail(f"no mirror-image columns are free for the risers of {net}")
+        claim(other, -best, low, high)
+        if other == net:
+            risers[net] = [(best, low, high), (-best, low, high)]
+        else:
+            risers[net] = [(best, low, high)]
+            risers[other] = [(-best, low, high)]
     return risers
 
 
-# Summing nodes. A line beside one of these adds its own capacitance to a branch or to an
-# integrating capacitor, so they take the lowest tracks of a channel between VSS shields, and
+# Summing nodes, the common-mode loop's plates and the boost gates. A line beside one of these
+# adds its own capacitance to a branch or an integrating capacitor, or couples a clock edge into
+# the CMFB's charge or a cascode gate, so they take the lowest tracks of a channel between VSS shields, twin beside twin, and
 # their risers keep two empty columns on either side.
-QUIET = ("vgn", "rpp", "vgp", "rpn")
+QUIET = ("vgn", "vgp", "rpp", "rpn", "cmfb", "cmfb.rp", "cmfb.rn", "cmfb.lp", "cmfb.ln", "ota.gp", "ota.gn")
 QUIET_KEEP_OUT = 2
+
+
+def strap_span(net):
+    (left, _), (_, right) = STRAPS[net]
+    return [left, right]
 
 
 def pack_tracks(entries, risers, channel):
     """{net: (track, left, right)}, the track count and the extra VSS shields as (track, left, right).
-    Quiet nets and their shields come first, then left-edge packing of the rest."""
+    Quiet nets and their shields come first. Each other net then takes the lowest free track,
+    a net and its twin together, and on one track where their spans leave room."""
     spans = {}
     for pin, _, _ in entries:
         spans.setdefault(pin.net, []).append(pin.x)
-    for net, (x, low, high) in risers.items():
-        if low <= channel <= high:
-            spans.setdefault(net, []).append(x)
+    for net, columns in risers.items():
+        for x, low, high in columns:
+            if low <= channel <= high:
+                spans.setdefault(net, []).append(x)
     for net in spans:
-        if net in STRAP_X:
-            spans[net] += list(VDD_STRAP if net == "vdd" else VSS_STRAP)
+        if net in STRAPS:
+            spans[net] += strap_span(net)
     intervals = {net: (min(xs) - 300, max(max(xs) + 300, min(xs) + 400)) for net, xs in spans.items()}
+    # Where twins need two tracks, the lower one goes to the P net in even channels and to the
+    # N net in odd ones, so that over the array both get the same stub lengths.
+    def in_order(net, other):
+        return (net, other) if PAIRS_P.get(net, False) == (channel % 2 == 0) else (other, net)
+
+    def apart(net, other):
+        (a0, a1), (b0, b1) = intervals[net], intervals[other]
+        return a0 >= b1 + 500 or a1 + 500 <= b0
+
     tracks, shields, base = {}, [], 0
-    quiet = [net for net in QUIET if net in intervals]
-    if quiet:
-        left = VSS_STRAP[0] - 300
-        right = max(intervals[net][1] for net in quiet + ["vss"] if net in intervals)
-        tracks["vss"] = (0, left, right)
-        for k, net in enumerate(quiet):
-            tracks[net] = (2 * k + 1, *intervals[net])
-            shields.append((2 * k + 2, left, right))
-        base = 2 * len(quiet) + 1
-    ends = []
-    for left, right, net in sorted((left, right, net) for net, (left, right) in intervals.items() if net not in tracks):
-        for k, end in enumerate(ends):
-            if left >= end + 500:
-                ends[k] = right
-                tracks[net] = (base + k, left, right)
-                break
+    groups, grouped = [], set()
+    for net in QUIET:
+        if net not in intervals or net in grouped:
+            continue
+        other = twin(net)
+        if other == net or other not in intervals:
+            groups.append([net])
+        elif apart(net, other):
+            groups.append([net, other])
         else:
-            tracks[net] = (base + len(ends), left, right)
-            ends.append(right)
-    return tracks, base + len(ends), shields
+            groups.extend([name] for name in in_order(net, other))
+        grouped |= {net, other}
+    if groups:
+        left, right = strap_span("vss")
+        left, right = left - 300, right + 300
+        tracks["vss"] = (0, left, right)
+        for k, group in enumerate(groups):
+            for net in group:
+                tracks[net] = (2 * k + 1, *intervals[net])
+            shields.append((2 * k + 2, left, right))
+        base = 2 * len(groups) + 1
+
+    occupied = {}
+
+    def fits(k, span):
+        return all(span[0] >= right + 500 or span[1] + 500 <= left for left, right in occupied.get(k, []))
+
+    def take(net, k):
+        occupied.setdefault(k, []).append(intervals[net])
+        tracks[net] = (k, *intervals[net])
+
+    for left, right, net in sorted((left, right, net) for net, (left, right) in intervals.items()):
+        if net in tracks:
+            continue
+        other = twin(net)
+        k = base
+        if other != net and other in intervals and other not in tracks:
+            span, other_span = intervals[net], intervals[other]
+            apart = span[0] >= other_span[1] + 500 or span[1] + 500 <= other_span[0]
+            if apart:
+                while not (fits(k, span) and fits(k, other_span)):
+                    k += 1
+                take(net, k)
+                take(other, k)
+                continue
+            while not (fits(k, span) and fits(k + 1, other_span) and fits(k, other_span) and fits(k + 1, span)):
+                k += 1
+            lower, upper = in_order(net, other)
+            take(lower, k)
+            take(upper, k + 1)
+            continue
+        while not fits(k, intervals[net]):
+            k += 1
+        take(net, k)
+    count = max((k for k, _, _ in tracks.values()), default=-1) + 1
+    return tracks, max(count, base), shields
+
+
+WIRES = {}
+
+
+def wire(net, name, x0, y0, x1, y1):
+    rect(top, name, x0, y0, x1, y1)
+    WIRES.setdefault(net, []).append((name, abs(x1 - x0), abs(y1 - y0)))
 
 
 def route(bands):
@@ -789,7 +966,8 @@ def route(bands):
         if k:
             y = channel_y[-1] + max(CHANNEL_MIN, 2 * CHANNEL_MARGIN + (counts[k - 1] - 1) * TRACK_PITCH) - bottom
         band_y.append(y)
-        place(top, band.cell, 0, y)
+        place(top, band.cell, band.x, y)
+        rails_to_straps(band, band.x, y)
         if k < len(bands) - 1:
             channel_y.append(y + height_top)
         y += height_top
@@ -802,14 +980,14 @@ def route(bands):
     for channel, found in tracks.items():
         for net, (k, left, right) in found.items():
             yy = track_y(channel, net)
-            rect(top, "m3", left, yy - TRACK // 2, right, yy + TRACK // 2)
-            if net in STRAP_X:
-                strap = VDD_STRAP if net == "vdd" else VSS_STRAP
+            wire(net, "m3", left, yy - TRACK // 2, right, yy + TRACK // 2)
+            for strap in STRAPS.get(net, []):
                 strap_vias(top, strap, yy - TRACK // 2, yy + TRACK // 2, "v2")
         for k, left, right in shields[channel]:
             yy = channel_y[channel] + CHANNEL_MARGIN + k * TRACK_PITCH
             rect(top, "m3", left, yy - TRACK // 2, right, yy + TRACK // 2)
-            strap_vias(top, VSS_STRAP, yy - TRACK // 2, yy + TRACK // 2, "v2")
+            for strap in STRAPS["vss"]:
+                strap_vias(top, strap, yy - TRACK // 2, yy + TRACK // 2, "v2")
 
     # stubs
     for channel, entries in pins.items():
@@ -817,36 +995,51 @@ def route(bands):
             yy = track_y(channel, pin.net)
             start = pin.y + band_y[k]
             if direction == "up":
-                rect(top, "m2", pin.x - STUB // 2, start, pin.x + STUB // 2, yy + 95 + VIA_END)
+                wire(pin.net, "m2", pin.x - STUB // 2, start, pin.x + STUB // 2, yy + 95 + VIA_END)
                 square(top, "v2", pin.x, yy, VIA)
             else:
-                rect(top, "m4", pin.x - STUB // 2, yy - 95 - VIA_END, pin.x + STUB // 2, start)
+                wire(pin.net, "m4", pin.x - STUB // 2, yy - 95 - VIA_END, pin.x + STUB // 2, start)
                 square(top, "v3", pin.x, yy, VIA)
 
     # risers
-    for net, (x, low, high) in risers.items():
-        ys = [track_y(channel, net) for channel in range(low, high + 1) if net in tracks[channel]]
-        rect(top, "m4", x - RISER // 2, min(ys) - 95 - VIA_END, x + RISER // 2, max(ys) + 95 + VIA_END)
-        for yy in ys:
-            square(top, "v3", x, yy, VIA)
+    for net, columns in risers.items():
+        for x, low, high in columns:
+            ys = [track_y(channel, net) for channel in range(low, high + 1) if net in tracks[channel]]
+            wire(net, "m4", x - RISER // 2, min(ys) - 95 - VIA_END, x + RISER // 2, max(ys) + 95 + VIA_END)
+            for yy in ys:
+                square(top, "v3", x, yy, VIA)
 
     # straps
+    y_bottom = band_y[0] + bands[0].extent()[0]
     y_top = band_y[-1] + bands[-1].extent()[1]
-    for strap in (VDD_STRAP, VSS_STRAP):
-        rect(top, "m2", strap[0], band_y[0] + bands[0].extent()[0], strap[1], y_top)
+    for net in ("vdd", "vss"):
+        for strap in STRAPS[net]:
+            rect(top, "m2", strap[0], y_bottom, strap[1], y_top)
 
     # port labels
     labelled = set()
     for channel in sorted(tracks):
         for net, (k, left, right) in sorted(tracks[channel].items()):
-            if net in PORTS and net not in labelled and net not in STRAP_X:
+            if net in PORTS and net not in labelled and net not in STRAPS:
                 yy = track_y(channel, net)
                 label(top, "m3", net, left + 150, yy - TRACK // 2, left + 450, yy + TRACK // 2)
                 labelled.add(net)
-    for net, strap in (("vdd", VDD_STRAP), ("vss", VSS_STRAP)):
-        y = band_y[0] + bands[0].extent()[0]
-        label(top, "m2", net, strap[0], y, strap[1], y + 1000)
+    for net in ("vdd", "vss"):
+        strap = STRAPS[net][0]
+        label(top, "m2", net, strap[0], y_bottom, strap[1], y_bottom + 1000)
         labelled.add(net)
+
+    # Internal nets get a text label without a pin, so that the extracted netlist names them as
+    # the schematic's hierarchy does (xcmfb_lp for lp in xcmfb) and their wiring can be summed.
+    named = set()
+    for channel in sorted(tracks):
+        for net, (k, left, right) in sorted(tracks[channel].items()):
+            if net in PORTS or net in named:
+                continue
+            yy = track_y(channel, net)
+            text = "x" + net.replace(".", "_") if "." in net else net
+            top.shapes(layout.layer(*TEXT["m3"])).insert(pya.Text(text, pya.Trans(left + 300, yy)))
+            named.add(net)
     missing = set(PORTS) - labelled
     if missing:
         fail(f"ports with no drawn net: {' '.join(sorted(missing))}")
@@ -906,6 +1099,32 @@ def mim_area():
     return flat_region("mim").area() / 1e6, DUMMY_MIM[0] / 1e6, largest / 1e6
 
 
+# Capacitance to substrate of each routing layer, area in aF/um2 and edge in aF/um, as the kit's
+# Magic extraction rules give them. Coupling between lines is left out of this estimate.
+WIRE_CAPACITANCE = {"m2": (18.180, 34.798), "m3": (11.994, 31.352), "m4": (8.948, 29.083)}
+
+
+def wiring_capacitance(net):
+    total = 0.0
+    for name, width, height in WIRES.get(net, []):
+        area, edge = WIRE_CAPACITANCE[name]
+        total += area * width * height / 1e6 + edge * 2 * (width + height) / 1e3
+    return total / 1e3
+
+
+def wiring_report():
+    """P and N wiring of each twin pair, in fF, and the largest difference in percent."""
+    worst = 0.0
+    for p_net, n_net in PAIRS:
+        p_cap, n_cap = wiring_capacitance(p_net), wiring_capacitance(n_net)
+        if p_cap == n_cap == 0:
+            continue
+        difference = 100 * abs(p_cap - n_cap) / max(p_cap, n_cap)
+        worst = max(worst, difference)
+        print(f"wiring: {p_net} {p_cap:.2f} fF, {n_net} {n_cap:.2f} fF, difference {difference:.2f}%")
+    return worst
+
+
 # ============================================================================
 # PICTURE
 # ============================================================================
@@ -943,6 +1162,7 @@ def main():
             continue
         print(f"wide-line space: {rule}: smallest {smallest[0] / 1000:.3f} um on {smallest[1]} (limit {limit / 1000:g} um)")
         failed |= smallest[0] < limit
+    print(f"wiring: largest P/N difference {wiring_report():.2f}% (estimate to substrate, drawn routing only)")
     total, dummies, largest = mim_area()
     print(f"MIM area: {total:.1f} um2, of which {dummies:.1f} um2 in dummies; largest device {largest:.1f} um2 (MIM.g 5625 um2)")
     box = top.dbbox()

@@ -116,7 +116,7 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 | `circuit/kl_*.spice` | one block a file, hand-written subcircuits |
 | `layout/kl_integrator4.py`, `layout/geometry.py` | the klayout.db script that draws integrator 4, with its latch-up and wide-line checks |
 | `benches/` | ngspice decks, and `harness.spice` with the source, clock, references and ADC load that every filter bench shares |
-| `kimladder/` | measurement code (tones, step, start-up, headroom, overload), the production trim procedure, the offset budget, the crossings runner, the z-domain model with its block simulations and agreement bench, and the logic and flow runners |
+| `kimladder/` | measurement code (tones, step, start-up, headroom, overload, supply), the production trim procedure, the offset budget, the crossings runner, the z-domain model with its block simulations and agreement bench, and the logic and flow runners |
 | `rtl/kl_phases.sv`, `benches/logic/` | the phase generator in SystemVerilog, its self-checking bench and its reset test |
 | `flow/` | the OpenROAD flow settings of the phase generator, its timing script and the generator of `circuit/kl_phases_routed.spice` |
 | `signoff/` | sign-off configurations of the filter and of integrator 4, the locked limits and the pending list |
@@ -133,7 +133,8 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 - The prototype is prewarped for the LDI mapping (w0T = 0.1569) and node-scaled so that no integrator swings more than the output. The smallest branch is 0.6 pF. `circuit/ladder.py` writes the capacitor table.
 - The terminations sample their own output in the integrating phase. Their half-clock advance is taken out of the first and last integrating capacitors (0.5 unit each).
 - The input branch is raised once, by 0.97%, for the charge that it draws through the 5 kOhm source and the 1 kOhm prefilter resistor.
-- Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V.
+- Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V. Each CMFB refreshes to VCM less vcmr, the gate level that a replica half OTA in the bias network finds for its own top source, so the output common mode does not depend on the ratios of the bias mirrors.
+- Integrator 4 is drawn as mirror images about one centre line, with every capacitor's bottom plate on its driven side, so that the P and N halves of each differential net have the same wiring.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
 - The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code on the schematic. The drawn array's top-plate tabs raise it to about 0.31 mV over the whole span as extracted, and the trim probes read 0.31 to 0.39 mV over their few codes.
 - The project's simulator setting is `method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim reads and the tones, step, power, trim span and VCM kick decks use. The start-up deck tightens it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge.
