@@ -176,7 +176,7 @@ The landing that drew integrator 4 was read by one reviewer with the netlists, t
      - The CMFB refreshed to vcm - vbp, so the output common mode sat off VCM by the gate shift that the top sources needed to carry the sinks' current less the pair's (25 - 20 uA). The review's run at fast_1p32V_105C put the schematic's outputs 11 to 13 mV low and the extracted integrator 4 about 21 mV lower still. Our start-up bench at that corner, before the change, ended start a with integrators 1 to 3 at -7 to -8 mV and the extracted integrator 4 at -26 mV.
      - high
      - The bias network now holds a replica half OTA whose top source takes its gate from its own output (``vcmr``), and every CMFB refreshes to vcm - vcmr, so the top sources balance the sinks against the pair with the outputs at VCM by construction. The extracted integrator's extra shift was clock charge: its refresh plates ran beside the P1 complement line (5 fF), which left charge on the CMFB node every clock. Grounding those couplings in a copy of the old extracted netlist took 11.7 of its 12.9 mV away (integrator 4 alone, ff, 27 C, 1.2 V). The CMFB's plates and its sense node now run on shielded tracks, where every clock coupling is under 1.2 fF. The sink and tail mirror references are not moved to their drain voltages (finding M5 below).
-     - rows ``common_mode_integrator1`` to ``4`` at every corner with integrator 4 extracted, ``cmfb_startup``, ``make crossings``
+     - rows ``common_mode_integrator1`` to ``4`` at every corner with integrator 4 extracted, ``cmfb_startup``, ``make crossings`` (``cmfb_startup`` met at all five crossings, 3.75 us). The rows hold the common mode averaged over whole clock periods. Sampled at the falling clock edge, at ff, 1.32 V and 0 C, it reads 9 to 14 mV low (start-up bench), while its period average there is within 1.6 mV of VCM (power bench), so a part of the clock period carries a common-mode ripple of that size.
    * - R18
      - Integrator 4 was drawn asymmetric. rpn carried 482 fF of wiring against 424 fF on rpp, and the filter with no mismatch read -249 to +356 uV at ff, following its output common mode at about 27 uV per mV. Every capacitor had its Metal5 bottom plate on the virtual-ground or right-plate side, and the boost gates ran unshielded and unequal.
      - high

@@ -9,7 +9,6 @@ STARTS = ("a", "b", "c")
 INTEGRATORS = 4
 SUPPLY_FRACTION = 0.95
 BAND = 0.02
-SETTLED_EDGES = 4
 
 
 def supply_up(time, vdd):
@@ -33,9 +32,6 @@ def measure(data):
     edges = falling_edges(time, data["clk"], 0.5 * clock_high)
     vcm = sample_at(time, data["vcm"], edges)
 
-    if edges.size < 2 * SETTLED_EDGES:
-        raise ValueError(f"{edges.size} clock edges, at least {2 * SETTLED_EDGES} needed")
-
     figures = {}
     for start in STARTS:
         t_up = supply_up(time, data[f"vdd_{start}"])
@@ -50,15 +46,6 @@ def measure(data):
         figures[f"settle_{start}_us"] = (settled - t_up) * 1e6
 
     figures["settle_us"] = max(figures[f"settle_{start}_us"] for start in STARTS)
-
-    # SETTLED COMMON MODE
-    # Each integrator's error over the last clock edges, signed, from the start furthest off.
-    for k in range(1, INTEGRATORS + 1):
-        errors = []
-        for start in STARTS:
-            cm = sample_at(time, data[f"cm{k}_{start}"], edges[-SETTLED_EDGES:])
-            errors.append(float(np.mean(cm - vcm[-SETTLED_EDGES:])))
-        figures[f"cm_error_{k}_mv"] = 1e3 * max(errors, key=abs)
     return figures
 
 

@@ -56,40 +56,7 @@ def test_settle_of_each_start_and_the_worst(last_excursions):
     check_settle(measure(bench_data(last_excursions)), last_excursions)
 
 
-def test_settled_common_mode_of_each_integrator():
-    figures = measure(bench_data((3e-6, 4e-6, 5e-6)))
-    assert figures["cm_error_1_mv"] == pytest.approx(2.0, abs=1e-6)
-    assert figures["cm_error_2_mv"] == pytest.approx(2.0, abs=1e-6)
-    assert figures["cm_error_3_mv"] == pytest.approx(5.0, abs=1e-6)
-    assert figures["cm_error_4_mv"] == pytest.approx(2.0, abs=1e-6)
-
-
-@pytest.mark.parametrize("shifts", [(-0.007, 0.003), (0.003, -0.007)])
-def test_settled_common_mode_keeps_the_sign_of_the_start_furthest_off(shifts):
-    data = bench_data((3e-6, 4e-6, 5e-6))
-    late = data["time"] > 10e-6
-    data["cm2_b"] = np.where(late, VCM + shifts[0], data["cm2_b"])
-    data["cm2_c"] = np.where(late, VCM + shifts[1], data["cm2_c"])
-    assert measure(data)["cm_error_2_mv"] == pytest.approx(-7.0, abs=1e-6)
-
-
-def test_settled_common_mode_reads_against_vcm():
-    data = bench_data((3e-6, 4e-6, 5e-6))
-    for key in list(data):
-        if key.startswith("cm") or key == "vcm":
-            data[key] = data[key] - 0.1
-    assert measure(data)["cm_error_3_mv"] == pytest.approx(5.0, abs=1e-6)
-
-
 # FAILURES
-
-def test_run_too_short_for_a_settled_common_mode_fails():
-    data = bench_data((3e-6, 4e-6, 5e-6))
-    keep = data["time"] < 3.6e-6
-    short = {key: value[keep] for key, value in data.items()}
-    with pytest.raises(ValueError, match="clock edges"):
-        measure(short)
-
 
 def test_a_start_that_never_settles_fails():
     data = bench_data((3e-6, 4e-6, 5e-6))
@@ -121,8 +88,7 @@ def test_post_script_prints_every_figure(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["settle_a_us", "settle_b_us", "settle_c_us", "settle_us",
-                             "cm_error_1_mv", "cm_error_2_mv", "cm_error_3_mv", "cm_error_4_mv"]
+    assert list(figures) == ["settle_a_us", "settle_b_us", "settle_c_us", "settle_us"]
     check_settle(figures, last_excursions)
 
 

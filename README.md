@@ -10,7 +10,7 @@ INP/INN --> prefilter RC --> integrator 1 <--> integrator 2 <--> integrator 3 <-
                              (P1, source       (P2)              (P1)              (P2, load termination,
                               termination)                                          trim charge)
 CLK, RST_N --> phase generator --> P1 P1E P2 P2E and complements, reset drive, to every switch
-IBIAS --> bias network --> OTA bias lines, VCMI                 TRIM[5:0], TRIM_SIGN, VREFP, VREFN --> trim array
+IBIAS --> bias network --> OTA bias lines, VCMI, vcmr           TRIM[5:0], TRIM_SIGN, VREFP, VREFN --> trim array
 ```
 
 ## Results
