@@ -175,7 +175,7 @@ The landing that drew integrator 4 was read by one reviewer with the netlists, t
    * - R17
      - The CMFB refreshed to vcm - vbp, so the output common mode sat off VCM by the gate shift that the top sources needed to carry the sinks' current less the pair's (25 - 20 uA). The review's run at fast_1p32V_105C put the schematic's outputs 11 to 13 mV low and the extracted integrator 4 about 21 mV lower still. Our start-up bench at that corner, before the change, ended start a with integrators 1 to 3 at -7 to -8 mV and the extracted integrator 4 at -26 mV.
      - high
-     - The bias network now holds a replica half OTA whose top source takes its gate from its own output (``vcmr``), and every CMFB refreshes to vcm - vcmr, so the top sources balance the sinks against the pair with the outputs at VCM by construction. The extracted integrator's extra shift was clock charge: its refresh plates ran beside the P1 complement line (5 fF), which left charge on the CMFB node every clock. Grounding those couplings in a copy of the old extracted netlist took 11.7 of its 12.9 mV away (integrator 4 alone, ff, 27 C, 1.2 V). The CMFB's plates and its sense node now run on shielded tracks, where every clock coupling is under 1.2 fF. The sink and tail mirror references are not moved to their drain voltages (finding M5 below).
+     - The bias network now holds a replica half OTA whose top source takes its gate from its own output (``vcmr``), and every CMFB refreshes to vcm - vcmr, so the top sources balance the sinks against the pair with the outputs at VCM by construction. The extracted integrator's extra shift was clock charge: its refresh plates ran beside the P1 complement line (5 fF), which left charge on the CMFB node every clock. Grounding those couplings in a copy of the old extracted netlist took 11.7 of its 12.9 mV away (integrator 4 alone, ff, 27 C, 1.2 V). The CMFB's plates and its sense node now run on shielded tracks, where every clock coupling is under 1.2 fF. The sinks' mirror reference now sits at the folding level, its gate driven by a follower, and the tails' reference at the tails' drain voltage, held by an amplifier (finding M5 below).
      - rows ``common_mode_integrator1`` to ``4`` at every corner with integrator 4 extracted, ``cmfb_startup``, ``make crossings`` (``cmfb_startup`` met at all five crossings, 3.75 us). The rows hold the common mode averaged over whole clock periods. Sampled at the falling clock edge, at ff, 1.32 V and 0 C, it reads 9 to 14 mV low (start-up bench), while its period average there is within 1.6 mV of VCM (power bench), so a part of the clock period carries a common-mode ripple of that size.
    * - R18
      - Integrator 4 was drawn asymmetric. rpn carried 482 fF of wiring against 424 fF on rpp, and the filter with no mismatch read -249 to +356 uV at ff, following its output common mode at about 27 uV per mV. Every capacitor had its Metal5 bottom plate on the virtual-ground or right-plate side, and the boost gates ran unshielded and unequal.
@@ -223,7 +223,7 @@ The replica half OTA changes the architecture, so it was reviewed before it was 
      - None. Three sigma stays near the +/-10 mV of the architecture.
      - a four-seed run of the power bench (``signoff sim --samples 4``), outside CI
    * - M5
-     - The sinks' and tails' mirror references still sit away from their devices' drain voltages. The sinks' reference drain sits 0.03 to 0.12 V under the folding level, so the sinks carry 2.4% (typical) to 8% (ff, 105 C) over their ratio, and the tails, whose reference has 0.19 V of Vsd against their 0.36 to 0.71 V, carry 5 to 12% over. The tail's drain voltage minus its gate drive runs from -0.1 to +0.4 V over the corners, and the sinks' reference at ff, 105 C has its gate (0.16 V) under the folding level (0.25 V), so no diode or cascode connection reaches either drain voltage at every corner. Each would take an amplifier loop with two high-impedance nodes and its own compensation.
-     - low
-     - Not fixed. The replica balances whatever the mirrors give, so these errors no longer reach the common mode. They move gm and power, which the settling, gain, noise and power rows hold.
-     - listed in ``signoff/pending`` as ``mirror_references_at_drain_voltage``
+     - The mirror references sat away from their devices' drain voltages. The sinks' reference drain sat 0.03 to 0.12 V under the folding level, so the sinks carried 2.4% (typical) to 8% (ff, 105 C) over their ratio. The tails' reference had 0.19 V of Vsd against their 0.36 to 0.71 V, so they carried 5 to 12% over.
+     - medium
+     - The sinks' reference now has its drain at the folding level, through a cascode at the density of the OTA's folding follower, and a source follower from the cascode's drain drives its gate, since at ff and 105 C that gate (0.16 V) lies under the folding level (0.25 V) and no diode connection reaches it. The tails' reference carries the same current from a copy of the sinks' reference, with its drain held at VCMI plus the pair's Vsg by an amplifier with a Miller capacitor. That drain sits from 0.1 V over to 0.4 V under its gate over the corners, so no diode, cascode or follower reaches it. Operating points at ten corners and crossings give the sinks 2.49 to 2.51 times their reference and the tails 4.000 times theirs, and the top sources 4.85 to 5.38 uA. The follower loop crosses over at 1.9 to 3.7 MHz with 78 to 80 degrees of phase margin and the amplifier loop at 1.4 to 2.7 MHz with 73 to 75 degrees (AC runs at five and six corners and crossings, with 18 pF of sink gates on vbn and 5 pF of tail gates on vbp). One reference is left, the IBIAS input mirror, whose output at vbpc (0.41 to 0.82 V) does not share its diode's drain voltage. It sets every current 1.6% under to 6.6% over its nominal, but no ratio. At ss and 1.08 V vbpc leaves no room for a cascode, and longer devices (4/8 and 4/16 um) only moved the spread to -2.0 to +3.2% and -3.6 to +1.1%, so it stays as it was.
+     - ``cmfb_startup``, ``ota_saturation_margin``, ``common_mode_integrator1`` to ``4``; the IBIAS mirror is listed in ``signoff/pending`` as ``ibias_mirror_reference``

@@ -193,3 +193,8 @@ Offset from asymmetric routing
 ------------------------------
 
 The first drawn integrator 4 left an offset with no mismatch at all, -249 to +356 uV at ff, because its general router gave the P and N halves of each differential net different wiring (rpn 482 fF, rpp 424 fF). The layout is now drawn as mirror images about one centre line, with mirror-image risers and alternating track order, and the layout script prints the P and N wiring of every pair. The zero-input read of the trim span bench at fast_1p32V_105C is now 4.2 uV with integrator 4 extracted.
+
+Sink reference cascode in triode
+--------------------------------
+
+The first follower that drives the sinks' reference gate was a wide 10/0.5 um device. At ff, 1.32 V and 105 C its Vgs was only 0.09 V, so it left the reference's cascode 0.25 V of drain and 0.12 V in triode, and the sinks still carried 2.55 times the reference (operating points of the bias network with one OTA, plain ngspice). A 1/2 um follower raises that drain to 0.50 V. The narrower the follower, the less room the cascoded 10 uA source above it has at ss, 1.08 V and 0 C, where 1/2 um leaves it 5 mV over the model's Vdsat and 1/4 um put it 45 mV under.

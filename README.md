@@ -133,7 +133,7 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 - The prototype is prewarped for the LDI mapping (w0T = 0.1569) and node-scaled so that no integrator swings more than the output. The smallest branch is 0.6 pF. `circuit/ladder.py` writes the capacitor table.
 - The terminations sample their own output in the integrating phase. Their half-clock advance is taken out of the first and last integrating capacitors (0.5 unit each).
 - The input branch is raised once, by 0.97%, for the charge that it draws through the 5 kOhm source and the 1 kOhm prefilter resistor.
-- Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V. Each CMFB refreshes to VCM less vcmr, the gate level that a replica half OTA in the bias network finds for its own top source, so the output common mode does not depend on the ratios of the bias mirrors.
+- Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V. Each CMFB refreshes to VCM less vcmr, the gate level that a replica half OTA in the bias network finds for its own top source, so the output common mode does not depend on the ratios of the bias mirrors. The sinks' and tails' mirror references sit at the drain voltages of the devices that they mirror, held by a follower and an amplifier.
 - Integrator 4 is drawn as mirror images about one centre line, with every capacitor's bottom plate on its driven side, so that the P and N halves of each differential net have the same wiring.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
 - The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code on the schematic. The drawn array's top-plate tabs raise it to about 0.31 mV over the whole span as extracted, and the trim probes read 0.31 to 0.39 mV over their few codes.
