@@ -176,11 +176,11 @@ The landing that drew integrator 4 was read by one reviewer with the netlists, t
      - The CMFB refreshed to vcm - vbp, so the output common mode sat off VCM by the gate shift that the top sources needed to carry the sinks' current less the pair's (25 - 20 uA). The review's run at fast_1p32V_105C put the schematic's outputs 11 to 13 mV low and the extracted integrator 4 about 21 mV lower still. Our start-up bench at that corner, before the change, ended start a with integrators 1 to 3 at -7 to -8 mV and the extracted integrator 4 at -26 mV.
      - high
      - The bias network now holds a replica half OTA whose top source takes its gate from its own output (``vcmr``), and every CMFB refreshes to vcm - vcmr, so the top sources balance the sinks against the pair with the outputs at VCM by construction. The extracted integrator's extra shift was clock charge: its refresh plates ran beside the P1 complement line (5 fF), which left charge on the CMFB node every clock. Grounding those couplings in a copy of the old extracted netlist took 11.7 of its 12.9 mV away (integrator 4 alone, ff, 27 C, 1.2 V). The CMFB's plates and its sense node now run on shielded tracks, where every clock coupling is under 1.2 fF. The sinks' mirror reference now sits at the folding level, its gate driven by a follower, and the tails' reference at the tails' drain voltage, held by an amplifier (finding M5 below).
-     - rows ``common_mode_integrator1`` to ``4`` at every corner with integrator 4 extracted, ``cmfb_startup``, ``make crossings`` (``cmfb_startup`` met at all five crossings, 3.75 us). The rows hold the common mode averaged over whole clock periods. Sampled at the falling clock edge, at ff, 1.32 V and 0 C, it reads 9 to 14 mV low (start-up bench), while its period average there is within 1.6 mV of VCM (power bench), so a part of the clock period carries a common-mode ripple of that size.
+     - rows ``common_mode_integrator1`` to ``4`` at every corner with integrator 4 extracted, ``cmfb_startup``, ``make crossings`` (``cmfb_startup`` met at all five crossings, 3.25 to 3.75 us). The rows hold the common mode averaged over whole clock periods. In the first crossings run, before the references of M5, the common mode sampled at the falling clock edge at ff, 1.32 V and 0 C read 9 to 14 mV low (start-up bench), while its period average there was within 1.6 mV of VCM (power bench), so a part of the clock period carries a common-mode ripple of that size.
    * - R18
      - Integrator 4 was drawn asymmetric. rpn carried 482 fF of wiring against 424 fF on rpp, and the filter with no mismatch read -249 to +356 uV at ff, following its output common mode at about 27 uV per mV. Every capacitor had its Metal5 bottom plate on the virtual-ground or right-plate side, and the boost gates ran unshielded and unequal.
      - high
-     - Every band is mirror-symmetric about one centre line, N half on the left drawn as the mirror image of the P half. A net and its twin take mirror-image riser columns, twins needing two tracks alternate which takes the lower one from channel to channel, and VDD and VSS have a strap on each side. Every capacitor names its TopMetal1 plate first and has its bottom plate on the driven side (output or left plate). The boost gates and the CMFB nets join the summing nodes on shielded tracks. Internal nets carry text labels. The layout script prints the P and N wiring of each pair: 92.2 against 92.3 fF on rpp and rpn, 66.9 against 66.6 fF on vgn and vgp. Summed from the extracted netlist, rpp and rpn carry 440.0 and 440.1 fF, vgn and vgp 362.5 and 362.0 fF. The script keeps its channel router, so it is not shorter.
+     - Every band is mirror-symmetric about one centre line, N half on the left drawn as the mirror image of the P half. A net and its twin take mirror-image riser columns, twins needing two tracks alternate which takes the lower one from channel to channel, and VDD and VSS have a strap on each side. Every capacitor names its TopMetal1 plate first and has its bottom plate on the driven side (output or left plate). The boost gates and the CMFB nets join the summing nodes on shielded tracks. Internal nets carry text labels. The layout script prints the P and N wiring of each pair: 92.2 against 92.3 fF on rpp and rpn, 66.9 against 66.6 fF on vgn and vgp. Summed from the extracted netlist, rpp and rpn carry 440.0 and 440.1 fF, vgn and vgp 362.5 and 362.0 fF. The zero-input offset with no mismatch is now 1.5, -0.8 and 4.5 uV at typical, slow and fast, and -0.6 to 4.8 uV at the crossings (``make crossings``). The fast seeds trim to 0.30 mV or less at 105 C. The script keeps its channel router, so it is not shorter.
      - row ``zero_input_offset`` at every corner with integrator 4 extracted, the layout script's wiring report, LVS
    * - R24
      - The output common mode follows VDD at 0.99 V/V at 1 MHz, and an asymmetric layout turns that into a differential error, so supply ripple near 2 MHz lands in band. No row bounded it.
@@ -203,7 +203,7 @@ The replica half OTA changes the architecture, so it was reviewed before it was 
      - fix
      - covered by
    * - M1
-     - Headroom. The replica's PMOS cascode has its drain at vcmr, a top-source Vsg under VDD, where the OTA's has an output at 0.6 V. At ff, 105 C its margin over the model's Vdsat is -5 mV at 1.32 V and 0 mV at 1.08 V (tt 27 C 93 mV, ss 0 C 155 mV). It then passes the top source's current with a few mV less drain voltage, and the outputs sit 1.5 to 3.7 mV low at fast_1p32V_105C. Every other replica device keeps at least 59 mV.
+     - Headroom. The replica's PMOS cascode has its drain at vcmr, a top-source Vsg under VDD, where the OTA's has an output at 0.6 V. At ff, 105 C its margin over the model's Vdsat is -5 mV at 1.32 V and 0 mV at 1.08 V (tt 27 C 93 mV, ss 0 C 155 mV). It then passes the top source's current with a few mV less drain voltage, and the outputs sit 1.9 to 3.5 mV low at fast_1p32V_105C (clean-clone CI run of commit f3c7cc2). Every other replica device keeps at least 59 mV.
      - low
      - Accepted. A lower cascode gate for the replica alone would take the same voltage from its top source.
      - rows ``common_mode_integrator1`` to ``4`` at fast_1p32V_105C, ``make crossings``
@@ -211,14 +211,14 @@ The replica half OTA changes the architecture, so it was reviewed before it was 
      - Start-up. The replica has no zero-current state. With its top source off, the sink (25 uA) outweighs the tail (20 uA) and pulls vcmr down until the top source conducts. With vcmr at 0 V the top source drives it up. Its tail and sink take their gates from the bias lines, which start from IBIAS alone.
      - none found
      - None needed.
-     - ``cmfb_startup`` at slow_1p08V_0C, 3.75 us with the extracted integrator 4
+     - ``cmfb_startup`` at slow_1p08V_0C, 3.25 us with the extracted integrator 4, and 3.75 us at fast_1p32V_105C (``signoff sim``)
    * - M3
      - Common-mode loop in both phases. In P1 the eight refresh capacitors (1.6 pF) share their charge with vcmr, which has 2 pF of its own and about 17 kOhm from its diode, so it recovers within about 35 ns of a 250 ns phase. In steady state the refresh plates return each clock with the same charge, so the kick is near zero.
      - none found
      - None needed.
-     - rows ``cm_phase_margin_integrator1`` to ``4`` (94.5 to 97.7 degrees at slow_1p08V_0C)
+     - rows ``cm_phase_margin_integrator1`` to ``4``
    * - M4
-     - Mismatch. The replica and each OTA differ by their own mismatch, which moves that OTA's output common mode. Four seeds at typ_1p20V_27C read -5.3 to +2.4 mV over the four integrators (sigma about 2 to 3 mV over so few seeds).
+     - Mismatch. The replica and each OTA differ by their own mismatch, which moves that OTA's output common mode. Four seeds at typ_1p20V_27C, before the sink and tail references of M5, read -5.3 to +2.4 mV over the four integrators (sigma about 2 to 3 mV over so few seeds).
      - low
      - None. Three sigma stays near the +/-10 mV of the architecture.
      - a four-seed run of the power bench (``signoff sim --samples 4``), outside CI
