@@ -86,7 +86,7 @@ The filter benches still simulate the hand-written phase generator. The generato
 
 ## CI cost
 
-The run above, of commit f3c7cc2, took 70.9 min of wall time on 8 cores and 410.3 CPU-minutes (24,535 s user and 81 s system, `/usr/bin/time` of `.ci/run`), while a `make crossings` run of two more simulations shared the machine. That is over the 400 CPU-minute budget. The run of commit 1bda227, which has the replica, the symmetric layout and the supply bench but not yet the drain-matched references of the bias network, took 53.9 min and 316.2 CPU-minutes with fewer runs beside it. The same work has varied by 5% to 18% in CPU time between runs on this machine, and more when other simulations share it, so the cost of f3c7cc2 run alone is not known from these two. The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter at about 4 s of CPU for each microsecond. `doc/failures.rst` records under "CI over its CPU budget" what we cut, and the solver settings that we tried and left because they moved the trim reads.
+A clean clone of commit 7829370, which adds only the crossings record to f3c7cc2, ran `.ci/run` alone on the machine in 59.6 min of wall time on 8 cores and 414.2 CPU-minutes (24,765 s user and 87 s system, `/usr/bin/time` of `.ci/run`), with both verdicts SIGNOFF PASS. That is over the 400 CPU-minute budget. The run of f3c7cc2 that the table comes from took 410.3 CPU-minutes beside a `make crossings` run, and the run of commit 1bda227, before the bias network's drain-matched references, took 316.2. The follower and amplifier loops of those references raised the cost of every filter run by about 30%, and the benches have not yet been resized for it. The trim runs stay the largest part. Their reads wait 40 us after reset and 35 us after a code change, and settle to 2% of an LSB, so each run simulates 78 to 162 us of the whole filter. `doc/failures.rst` records under "CI over its CPU budget" what we cut before, and the solver settings that we tried and left because they moved the trim reads.
 
 ## Set-up
 
