@@ -20,7 +20,7 @@ vsourcen srcn 0 {vcm}
 set num_threads=1
 alter @vripple_low[sin] = [ 0 20m 200k ]
 alter @vripple_high[sin] = [ 0 20m 1.98meg ]
-tran 5n 142.2u 0 10n
+tran 5n 92.2u 0 10n
 let out = v(outp) - v(outn)
 let supply = v(vdd)
 let track = v(track)

@@ -6,8 +6,9 @@ from kimladder.measure import adc_instants, sample_at, tone_phasors
 from kimladder.waveform import run_post
 
 CLOCK = 2e6
-WINDOW = 100e-6
-SAMPLES = 200
+# One period of the 20 kHz alias and ten of the 200 kHz tone.
+WINDOW = 50e-6
+SAMPLES = 100
 RIPPLE_LOW = 200e3
 ALIAS_BIN = 20e3  # where the 1.98 MHz ripple lands after sampling at 2 MHz
 SMALLEST_RIPPLE = 1e-3
@@ -19,7 +20,7 @@ def measure(data):
     instants = adc_instants(time, data["track"])
     instants = instants[instants > time[-1] - WINDOW]
     if instants.size != SAMPLES:
-        raise ValueError(f"{instants.size} ADC instants in the last 100 us, expected {SAMPLES}")
+        raise ValueError(f"{instants.size} ADC instants in the last {WINDOW * 1e6:g} us, expected {SAMPLES}")
 
     freqs = (RIPPLE_LOW, ALIAS_BIN)
     out = np.abs(tone_phasors(sample_at(time, data["out"], instants), CLOCK, freqs))

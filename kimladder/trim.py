@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # TRIM ARRAY
 CODE_LIMIT = 63
 # The drawn array's top-plate tabs add about a fifth to each unit, so the LSB as extracted is
-# 0.31 mV over the whole span where the schematic gives 0.253 mV. The probes of the thirty trim
-# runs in the clean-clone CI run of commit 7d5f818 measured 0.307 to 0.390 mV over their few
-# codes, with a median of 0.329 mV, and at 0.31 mV seven of those runs missed their code and took
-# a third read. The probe uses that median, and the settle limit keeps the schematic's LSB.
-NOMINAL_LSB = 0.33e-3  # input-referred, median of the probe reads with integrator 4 extracted
+# near 0.31 mV where the schematic gives 0.253 mV. The probes of the thirty trim runs in the
+# clean-clone CI run of commit f3c7cc2 measured 0.303 to 0.327 mV, with a median of 0.314 mV.
+# With the earlier 0.33 mV, nine of those runs missed their code at the probe and took a third
+# read, and with 0.315 mV four would have. The settle limit keeps the schematic's LSB.
+NOMINAL_LSB = 0.315e-3  # input-referred, median of the probe reads with integrator 4 extracted
 SCHEMATIC_LSB = 0.253e-3
 DC_GAIN = 1.0  # nominal, 0 dB
 TRIM_TEMPERATURE = 27.0

@@ -8,7 +8,7 @@ from kimladder.waveform import parse_figures
 from post_script import run_post as run_post_script
 
 CLOCK = 2e6
-STOP = 142e-6
+STOP = 92e-6
 VDD = 1.2
 
 
@@ -58,7 +58,7 @@ def test_supply_without_ripple_fails():
 
 def test_short_run_fails():
     with pytest.raises(ValueError, match="ADC instants"):
-        measure(bench_data(stop=80e-6))
+        measure(bench_data(stop=40e-6))
 
 
 # POST SCRIPT

@@ -79,8 +79,8 @@ def stub_variant(tmp_path, old, new):
 # SCHEDULE
 
 def test_planned_wait_grows_with_the_size_of_the_change():
-    # 63 codes ring at 0.173 x 20.8 mV per period at the change, which decays to 2.53 uV in 60.3 us.
-    assert planned_wait(63) == pytest.approx(60.25e-6, abs=0.02e-6)
+    # 63 codes ring at 0.173 x 19.8 mV per period at the change, which decays to 2.53 uV in 59.9 us.
+    assert planned_wait(63) == pytest.approx(59.86e-6, abs=0.02e-6)
     assert planned_wait(-63) == planned_wait(63)
     assert planned_wait(126) - planned_wait(63) == pytest.approx(RING_DECAY * math.log(2), rel=1e-9)
     assert planned_wait(1) == AFTER_CHANGE
