@@ -19,32 +19,29 @@ xbias ibias vbp vbpc vbnc vbn vcmi vcmr vdd vss kl_bias
 
 * CLOCK AND PHASES
 * CLK is high in P1 and low in P2, the integrating phase of integrator 4. shift lengthens the
-* P2 from 2.75 us for the reference run.
+* P2 from 3.25 us for the reference run.
 .param shift = 0
 vclock clk_src 0 pwl(0 0 1n {vdd} 250n {vdd} 251n 0 500n 0 501n {vdd} 750n {vdd} 751n 0
 + 1000n 0 1001n {vdd} 1250n {vdd} 1251n 0 1500n 0 1501n {vdd} 1750n {vdd} 1751n 0
 + 2000n 0 2001n {vdd} 2250n {vdd} 2251n 0 2500n 0 2501n {vdd} 2750n {vdd} 2751n 0
-+ {3000n + shift} 0 {3001n + shift} {vdd})
++ 3000n 0 3001n {vdd} 3250n {vdd} 3251n 0 {3500n + shift} 0 {3501n + shift} {vdd})
 rclock clk_src clk 100
 vreset_n rst_n_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
 rreset_n rst_n_src rst_n 100
 cpin_clk clk 0 100f
 cpin_rst rst_n 0 100f
 .nodeset v(xphases.start1)=0 v(xphases.start2)={vdd}
-xphases clk rst_n p1 p1n p1e p1en p2 p2n p2e p2en sync_rst sync_rstn vdd vss kl_phases
+xphases clk rst_n p1 p1n p1e p1en p2 p2n p2e p2en rst rstn vdd vss kl_phases
 
 * RESET
-* The generator's synchroniser clocks on P2 and gates its own clock. With the extracted kit
-* flip-flops its second stage missed the P2 edge at typ_1p20V_27C and passed on the first edge
-* at slow_1p08V_0C, so the reset pins of integrator 4 are driven here, released 16 ns into the
-* P2 from 2.25 us as the synchroniser intends. The P2 from 2.75 us is then the first whole
-* integrating phase. The generator's own reset lines keep their load.
-vreset rst_src 0 pwl(0 {vdd} 2.266u {vdd} 2.267u 0)
-vreset_b rstn_src 0 pwl(0 0 2.266u 0 2.267u {vdd})
-rreset rst_src rst 100
-rreset_b rstn_src rstn 100
-xload_sync_rst sync_rst vss cap_cmim w=25.77u l=25.77u
-xload_sync_rstn sync_rstn vss cap_cmim w=25.77u l=25.77u
+* The synchroniser releases rst on the P2 edge at 2.76 us, so the P2 from 3.25 us is the
+* first whole integrating phase. These sources drive nothing. Their corners hold the solver's
+* step over the first P2 edge and the capture edges, as the filter's harness does. Without them
+* the extracted kit flops released one edge early or not at all, depending on the step sequence.
+vguard1 guard1 0 pulse(0 1 251n 0.5n 0.5n 0.5n 2n 6)
+vguard9 guard9 0 pulse(0 1 2251n 0.5n 0.5n 0.5n 2n 6)
+vguard10 guard10 0 pulse(0 1 2501n 0.5n 0.5n 0.5n 2n 3)
+vguard11 guard11 0 pulse(0 1 2751n 0.5n 0.5n 0.5n 2n 6)
 
 * PHASE LINE LOADS
 * The switch gates of integrators 1 to 3 and the lines' wiring, about 1.5 pF on each phase
@@ -109,19 +106,19 @@ set num_threads=1
 save v(outp) v(outn) v(p2e)
 let half = 0.5 * supply
 
-tran 0.5n 3.06u 0 2n
+tran 0.5n 3.56u 0 2n
 let output = v(outp) - v(outn)
-meas tran start_normal find output when v(p2e)=$&half rise=1 td=2.7u
-meas tran end_normal find output when v(p2e)=$&half fall=1 td=2.8u
+meas tran start_normal find output when v(p2e)=$&half rise=1 td=3.2u
+meas tran end_normal find output when v(p2e)=$&half fall=1 td=3.3u
 let step = end_normal - start_normal
 set step_normal = "$&step"
 
 alterparam shift = 750n
 reset
-tran 0.5n 3.81u 0 2n
+tran 0.5n 4.31u 0 2n
 let output = v(outp) - v(outn)
-meas tran start_long find output when v(p2e)=$&half rise=1 td=2.7u
-meas tran end_long find output when v(p2e)=$&half fall=1 td=3.5u
+meas tran start_long find output when v(p2e)=$&half rise=1 td=3.2u
+meas tran end_long find output when v(p2e)=$&half fall=1 td=4.0u
 let step_long = end_long - start_long
 let step_normal = $step_normal
 

@@ -105,7 +105,7 @@ Offset trim
 The input-referred offset is trimmed once in production at 27 C and 1.2 V, with the input shorted. The procedure is ``kimladder/trim.py``.
 
 1. It reads the output at code zero, 40 us after the reset release.
-2. It writes the code that the nominal LSB (0.33 mV at the input) predicts and reads the output again 35 us later, which measures the LSB of the die.
+2. It writes the code that the nominal LSB (0.315 mV at the input) predicts and reads the output again at least 35 us later, which measures the LSB of the die.
 3. It computes the code nearest to the offset over the measured LSB, clamped to -63 to +63.
 4. It writes that code to the pins and reads the output once more to verify it, unless the code is one already read.
 

@@ -174,6 +174,8 @@ Routed phase generator too slow for the filter benches
 
 The generator from the RTL has 20 delay cells where the hand-written one has two RC gaps and two RC leads. A 20 us quiet transient of the whole filter at typ_1p20V_27C (the power deck, plain ngspice, schematic integrator 4) took 164 s of CPU with the routed generator against 65 s with the hand-written one, and gave the same power within 0.3%. The filter benches of CI would then need about 2.5 times the 400 CPU-minute budget. The routed generator is held to its own phase rows at every corner by the ``phases_routed`` bench, and the filter benches keep the hand-written generator. This is listed in ``signoff/pending``.
 
+We tried twice more on the same deck. With the KLU solver the routed generator took 158.6 s against 75.3 s for the hand-written one, 2.1 times. In a copy of the routed netlist whose synchroniser clock stops after the release, as the hand-written generator's does, it took 118.5 s, 1.57 times. The flops clocked on every P2 edge cost about a third of the difference, and the delay cells the rest. At 1.57 times the benches of CI would still need about 1.5 times the budget, so the item stays pending with that figure.
+
 Overload read against the level before the step
 -----------------------------------------------
 
@@ -198,3 +200,19 @@ Sink reference cascode in triode
 --------------------------------
 
 The first follower that drives the sinks' reference gate was a wide 10/0.5 um device. At ff, 1.32 V and 105 C its Vgs was only 0.09 V, so it left the reference's cascode 0.25 V of drain and 0.12 V in triode, and the sinks still carried 2.55 times the reference (operating points of the bias network with one OTA, plain ngspice). A 1/2 um follower raises that drain to 0.50 V. The narrower the follower, the less room the cascoded 10 uA source above it has at ss, 1.08 V and 0 C, where 1/2 um leaves it 5 mV over the model's Vdsat and 1/4 um put it 45 mV under.
+
+CI over its CPU budget after the bias references
+------------------------------------------------
+
+The clean-clone run of commit 7829370 used 414.2 CPU-minutes, over the 400 budget. We first took the bias network's new loops for the cause. Run side by side, the power deck at typ_1p20V_27C took 5% more CPU with them than with the bias network of commit 1bda227, over the same number of time points. The larger cause was in the trim runs, which took 241 CPU-minutes. The added devices had moved every mismatch draw, and the new seeds have untrimmed offsets up to 3.7 mV, codes up to 12, longer planned waits and more third reads. Their probes measured LSBs of 0.303 to 0.327 mV, so the nominal 0.33 mV missed the code of nine runs.
+
+- The probe now starts from the median of those reads, 0.315 mV, which would have left four third reads. The settle limit and the waits are unchanged.
+- The filter benches use ngspice's KLU solver. On 6 us of the power deck it halved the matrix factor time and gave the same common mode within 0.1 uV, and the typical tones run gave the same gain within 0.001 dB.
+- The supply bench reads over one period of the 20 kHz alias, 50 us, in place of 100 us. Its two seeds read 65.4 and 78.2 dB at 200 kHz and 53.5 and 79.7 dB at 1.98 MHz, against 65.6, 78.2, 53.5 and 79.1 dB before.
+
+With the first two changes the ten typical trim runs (``signoff sim``, eight at a time) took 45.5 CPU-minutes against 57.3 in CI, with the same codes and trimmed offsets within 20 uV.
+
+Extracted synchroniser flops released on the wrong edge
+-------------------------------------------------------
+
+The integrator 4 settling bench of the drawn block simulates the phase generator with the kit's flops as extracted by signoff. Driven by the generator, integrator 4's reset was released one P2 edge early at typ_1p20V_27C in a rerun of that bench, where an earlier run had seen no release within 3 us, so the bench drove reset itself. The bench had none of the guard sources with which the filter's harness holds the solver's step over the capture edges. With those four sources added, the extracted flops released rst on the second P2 edge after RST_N, at 2.757, 2.761 and 2.756 us at the three corners, both with the generator as drawn and with its NOR clock gate replaced by the kit's latch-based gate (``signoff sim`` of trial benches, not kept). The gate that the second flop's output closes was therefore not the cause, and the generator keeps it. The settling bench now takes its reset from the generator, holds the step as the harness does, and reads the first whole integrating phase after that release, the P2 from 3.25 us. It read 0.0011% at slow_1p08V_0C, as before.

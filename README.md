@@ -82,7 +82,7 @@ All thirty trim runs gave their figures. `doc/offset_seeds.rst` tables each seed
 
 The common-mode rows hold each integrator's output common mode, averaged over the last 2 us of the power bench's quiet run, and the zero-input row the trim span bench's read at code 0 without mismatch. The supply rows put 20 mV on VDD at 200 kHz and at 1.98 MHz with two mismatch seeds, and the table gives the worse seed (the other read 78.2 and 79.1 dB). `make crossings` met all 125 rows of each block's shortest bench at the five crossings (`doc/crossings.rst`).
 
-The filter benches still simulate the hand-written phase generator. The generator from `rtl/kl_phases.sv`, routed by the OpenROAD flow, meets its own phase rows at every corner, but it made a filter transient take 2.5 times the CPU, so it stands in `signoff/pending`, with the bias network's IBIAS input mirror and one case missed outside CI, each with its reason. The datasheet is `doc/datasheet.rst`.
+The filter benches still simulate the hand-written phase generator. The generator from `rtl/kl_phases.sv`, routed by the OpenROAD flow, meets its own phase rows at every corner, but it made a filter transient take 1.57 to 2.5 times the CPU over three attempts, so it stands in `signoff/pending`, with the bias network's IBIAS input mirror, each with its reason. The datasheet is `doc/datasheet.rst`.
 
 ## CI cost
 
@@ -144,4 +144,4 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 - Integrator 4 is drawn as mirror images about one centre line, with every capacitor's bottom plate on its driven side, so that the P and N halves of each differential net have the same wiring.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
 - The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code on the schematic. The drawn array's top-plate tabs raise it to about 0.31 mV over the whole span as extracted, and the trim probes read 0.31 to 0.39 mV over their few codes.
-- The project's simulator setting is `method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim reads and the tones, step, power, trim span and VCM kick decks use. The start-up deck tightens it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge.
+- The project's simulator setting is `klu method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim reads and the tones, step, power, trim span and VCM kick decks use. The start-up deck tightens it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge.
