@@ -23,12 +23,12 @@
 bsourcep srcp 0 v = {vcm} + 0.25 * amplitude * (1 - cos(pi * min(max(time - 2.1u, 0), 10u) / 10u)) * sin(2 * pi * 50e3 * time)
 bsourcen srcn 0 v = {vcm} - 0.25 * amplitude * (1 - cos(pi * min(max(time - 2.1u, 0), 10u) / 10u)) * sin(2 * pi * 50e3 * time)
 
-.save v(track) v(outp) v(outn) v(srcp) v(srcn)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn) v(srcp) v(srcn)
 
 .control
 set num_threads=1
 tran 5n 62.4u 0 10n
-let out = v(outp) - v(outn)
+let out = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
 let src = v(srcp) - v(srcn)
 let track = v(track)
 set wr_singlescale

@@ -108,8 +108,14 @@ let half = 0.5 * supply
 
 tran 0.5n 3.56u 0 2n
 let output = v(outp) - v(outn)
+let start_normal = 1e9
 meas tran start_normal find output when v(p2e)=$&half rise=1 td=3.2u
+let end_normal = 1e9
 meas tran end_normal find output when v(p2e)=$&half fall=1 td=3.3u
+if (start_normal = 1e9) | (end_normal = 1e9)
+  echo "error: a measure of the 2 MHz run failed"
+  quit 1
+end
 let step = end_normal - start_normal
 set step_normal = "$&step"
 
@@ -117,8 +123,14 @@ alterparam shift = 750n
 reset
 tran 0.5n 4.31u 0 2n
 let output = v(outp) - v(outn)
+let start_long = 1e9
 meas tran start_long find output when v(p2e)=$&half rise=1 td=3.2u
+let end_long = 1e9
 meas tran end_long find output when v(p2e)=$&half fall=1 td=4.0u
+if (start_long = 1e9) | (end_long = 1e9)
+  echo "error: a measure of the long run failed"
+  quit 1
+end
 let step_long = end_long - start_long
 let step_normal = $step_normal
 

@@ -23,12 +23,12 @@ bcm2 cm2 0 v = (v(xdut.o2p) + v(xdut.o2n)) / 2
 bcm3 cm3 0 v = (v(xdut.o3p) + v(xdut.o3n)) / 2
 bcm4 cm4 0 v = (v(outp) + v(outn)) / 2
 
-.save v(track) v(outp) v(outn) v(srcp) v(srcn) v(cm1) v(cm2) v(cm3) v(cm4) v(vcm)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn) v(srcp) v(srcn) v(cm1) v(cm2) v(cm3) v(cm4) v(vcm)
 
 .control
 set num_threads=1
 tran 5n 106.2u 0 20n
-let out = v(outp) - v(outn)
+let out = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
 let src = v(srcp) - v(srcn)
 let track = v(track)
 let cm1 = v(cm1)

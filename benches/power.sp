@@ -43,11 +43,23 @@ end
 
 tran 5n 20u 0 20n
 
+* MEASURE GUARDS
+* A failed measure leaves its vector at the start value, which no real figure reaches.
+let failures = 0
+let supply_current = 1
+let supply_voltage = 0
+let cm_error_1_mv = 1e9
+let cm_error_2_mv = 1e9
+let cm_error_3_mv = 1e9
+let cm_error_4_mv = 1e9
+
 * POWER
 meas tran supply_current avg i(vsupply) from=10u to=20u > /dev/null
 meas tran supply_voltage avg v(vdd) from=10u to=20u > /dev/null
+if (supply_current = 1) | (supply_voltage = 0)
+  let failures = failures + 1
+end
 let power = -1e3 * supply_current * supply_voltage
-echo "power_mw = $&power"
 
 * OUTPUT COMMON MODES
 * Each integrator's settled output common mode against VCM at its source, over the last 2 us.
@@ -59,6 +71,14 @@ meas tran cm_error_1_mv avg common_1 from=18u to=20u > /dev/null
 meas tran cm_error_2_mv avg common_2 from=18u to=20u > /dev/null
 meas tran cm_error_3_mv avg common_3 from=18u to=20u > /dev/null
 meas tran cm_error_4_mv avg common_4 from=18u to=20u > /dev/null
+if (cm_error_1_mv = 1e9) | (cm_error_2_mv = 1e9) | (cm_error_3_mv = 1e9) | (cm_error_4_mv = 1e9)
+  let failures = failures + 1
+end
+if failures > 0
+  echo "error: $&failures power or common-mode measurements failed"
+  quit 1
+end
+echo "power_mw = $&power"
 echo "cm_error_1_mv = $&cm_error_1_mv"
 echo "cm_error_2_mv = $&cm_error_2_mv"
 echo "cm_error_3_mv = $&cm_error_3_mv"

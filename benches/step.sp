@@ -20,12 +20,12 @@ vstep srcd 0 pwl(0 -0.4 54u -0.4 54.1u -0.1 109u -0.1 109.1u 0.1 164u 0.1 164.1u
 bsourcep srcp 0 v = {vcm} + 0.5 * v(srcd)
 bsourcen srcn 0 v = {vcm} - 0.5 * v(srcd)
 
-.save v(track) v(outp) v(outn) v(srcp) v(srcn)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn) v(srcp) v(srcn)
 
 .control
 set num_threads=1
 tran 5n 219u 0 20n
-let out = v(outp) - v(outn)
+let out = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
 let src = v(srcp) - v(srcn)
 let track = v(track)
 set wr_singlescale

@@ -11,7 +11,7 @@ kimladder supply
 vsourcep srcp 0 {vcm}
 vsourcen srcn 0 {vcm}
 
-.save v(track) v(outp) v(outn) v(vdd)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn) v(vdd)
 
 * RIPPLE
 * 20 mV on VDD at 200 kHz and at 1.98 MHz, which lands on 20 kHz after sampling. Both start
@@ -21,7 +21,7 @@ set num_threads=1
 alter @vripple_low[sin] = [ 0 20m 200k ]
 alter @vripple_high[sin] = [ 0 20m 1.98meg ]
 tran 5n 92.2u 0 10n
-let out = v(outp) - v(outn)
+let out = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
 let supply = v(vdd)
 let track = v(track)
 set wr_singlescale

@@ -37,8 +37,17 @@ let virtual_ground = ron_kohm[0,20]
 let ron_max_kohm = vecmax(signal_side)
 let ron_vg_max_kohm = vecmax(virtual_ground)
 let ron_at_075_kohm = ron_kohm[100]
-let ron_c_ns = vecmax(ron_kohm) * 1e3 * 1.0e-12 / 1e-9
 
-print ron_max_kohm ron_vg_max_kohm ron_c_ns ron_at_075_kohm
+* TIME CONSTANTS
+* A signal-side switch serves one branch capacitor, 1 pF at most. The right-plate switches at
+* VCMI and the virtual ground serve every branch on their plate, 2.25 pF in integrator 1.
+let ron_c_signal_ns = vecmax(ron_kohm) * 1e3 * 1.0e-12 / 1e-9
+let ron_c_plate_ns = ron_vg_max_kohm * 1e3 * 2.25e-12 / 1e-9
+let ron_c_ns = ron_c_signal_ns
+if ron_c_plate_ns > ron_c_ns
+  let ron_c_ns = ron_c_plate_ns
+end
+
+print ron_max_kohm ron_vg_max_kohm ron_c_signal_ns ron_c_plate_ns ron_c_ns ron_at_075_kohm
 .endc
 .end

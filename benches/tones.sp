@@ -18,12 +18,12 @@ bsourcen srcn 0 v = {vcm} - 0.5 * (a10k * sin(2 * pi * 10e3 * time) + a40k * sin
 + + a50k * sin(2 * pi * 50e3 * time) + a60k * sin(2 * pi * 60e3 * time)
 + + a200k * sin(2 * pi * 200e3 * time) + a1m98 * sin(2 * pi * 1.98e6 * time))
 
-.save v(track) v(outp) v(outn) v(srcp) v(srcn)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn) v(srcp) v(srcn)
 
 .control
 set num_threads=1
 tran 5n 142.2u 0 10n
-let out = v(outp) - v(outn)
+let out = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
 let src = v(srcp) - v(srcn)
 let track = v(track)
 set wr_singlescale

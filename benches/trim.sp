@@ -21,4 +21,4 @@
 vsourcep srcp 0 {vcm}
 vsourcen srcn 0 {vcm}
 
-.save v(track) v(outp) v(outn)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn)

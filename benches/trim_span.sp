@@ -11,41 +11,60 @@ kimladder trim span
 vsourcep srcp 0 {vcm}
 vsourcen srcn 0 {vcm}
 
-.save v(outp) v(outn)
+.save v(adctp) v(adcbp) v(adctn) v(adcbn)
 
-* Each code is read from reset, 43 us after the synchronised release, as the mean of the outputs at the last
-* two ADC instants (track falls through half its swing at 244.5 ns into each period). The
+* Each code is read from reset, 43 us after the synchronised release, as the mean of the last two
+* samples that the ADC's capacitors hold, 3 ns after track falls at 244.5 ns into a period. The
 * measures print to /dev/null, so that only the figures below reach the log. The 25 ns step
-* limit is the trim reads' own.
+* limit is the trim reads' own. Each read starts its measures at a value that no output reaches,
+* and its own vectors, so a failed measure stops the run rather than take another code's value.
 .control
 set num_threads=1
 
 alterparam trim_code=0
 reset
 tran 5n 46u 0 25n
-let diff = v(outp) - v(outn)
-meas tran zero_a find diff at=45.2445u > /dev/null
-meas tran zero_b find diff at=45.7445u > /dev/null
-let read = (zero_a + zero_b) / 2
-set zero = "$&read"
+let diff = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
+let zero_a = 1e9
+meas tran zero_a find diff at=45.2475u > /dev/null
+let zero_b = 1e9
+meas tran zero_b find diff at=45.7475u > /dev/null
+if (zero_a = 1e9) | (zero_b = 1e9)
+  echo "error: the zero read failed"
+  quit 1
+end
+let zero_read = (zero_a + zero_b) / 2
+set zero = "$&zero_read"
 
 alterparam trim_code=63
 reset
 tran 5n 46u 0 25n
-let diff = v(outp) - v(outn)
-meas tran up_a find diff at=45.2445u > /dev/null
-meas tran up_b find diff at=45.7445u > /dev/null
-let read = (up_a + up_b) / 2
-set up = "$&read"
+let diff = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
+let up_a = 1e9
+meas tran up_a find diff at=45.2475u > /dev/null
+let up_b = 1e9
+meas tran up_b find diff at=45.7475u > /dev/null
+if (up_a = 1e9) | (up_b = 1e9)
+  echo "error: the up read failed"
+  quit 1
+end
+let up_read = (up_a + up_b) / 2
+set up = "$&up_read"
 
 alterparam trim_code=-63
 reset
 tran 5n 46u 0 25n
-let diff = v(outp) - v(outn)
-meas tran down_a find diff at=45.2445u > /dev/null
-meas tran down_b find diff at=45.7445u > /dev/null
-let read = (down_a + down_b) / 2
-set down = "$&read"
+let diff = v(adctp) - v(adcbp) - v(adctn) + v(adcbn)
+let down_a = 1e9
+meas tran down_a find diff at=45.2475u > /dev/null
+let down_b = 1e9
+meas tran down_b find diff at=45.7475u > /dev/null
+if (down_a = 1e9) | (down_b = 1e9)
+  echo "error: the down read failed"
+  quit 1
+end
+let down_read = (down_a + down_b) / 2
+set down = "$&down_read"
 
 let shift_up = 1e3 * ($up - $zero)
 let shift_down = 1e3 * ($down - $zero)

@@ -71,7 +71,7 @@ Operating conditions
    * - source
      - 5 kOhm per side
    * - load
-     - 1 pF sampling capacitor per side, bottom-plate sampled
+     - 1 pF sampling capacitor per side, bottom plates opened 2 ns before the top plates, as a SAR input
    * - full scale
      - 0.8 Vpp differential
    * - bias current
@@ -87,6 +87,8 @@ The table and the plots below come from the clean-clone CI run of commit f3c7cc2
 The filter's response at the three corners, with the model from that corner's block simulations beside the transistor tones, and the ideal LDI ladder:
 
 .. image:: kl_response.png
+
+Every transistor figure read at the ADC is the differential voltage that its two capacitors hold, read 3 ns after track falls. The bottom plates open on that edge and the top plates 2 ns later, so the charge of the top switches' gates stays out of the sample.
 
 The settled differential step at the three corners, read at the ADC instant:
 
@@ -111,7 +113,25 @@ The input-referred offset is trimmed once in production at 27 C and 1.2 V, with 
 
 A read is taken as the mean of the last two ADC samples, and it fails when the output still moves by more than 2% of an LSB over its last clock period. The code is sign and magnitude, with TRIM_SIGN high for negative codes, and a positive code raises the output. The LSB is 0.25 mV on the schematic and about 0.31 mV with integrator 4 extracted, whose drawn units and wiring add to each unit capacitor.
 
-The procedure does not yet give a verdict. A die whose offset lies beyond the span is clamped at +/-63 and passes, and the verify read has no pass limit.
+The procedure ends with a verdict, printed after the figures. A die fails when its offset needs a code beyond +/-63, when its verify read lies further from zero than 0.75 of its measured LSB, or when a read does not settle. Rounding leaves at most half an LSB, and the further quarter covers the array's nonlinearity and the reads' settle error. A failing die exits non-zero with each reason, and it gets no corner read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``untrimmed_offset_mv``
+     - output at code zero, input-referred
+   * - ``code``
+     - the code written, clamped to -63 to +63
+   * - ``lsb_mv``
+     - the LSB that the probe measured
+   * - ``verify_offset_mv``
+     - output at the written code
+   * - ``offset_mv``
+     - magnitude of the output at the corner, for a die that passes
+   * - ``passed``
+     - 1 for a die that passes, 0 for one that fails
 
 .. image:: kl_offsets.png
 

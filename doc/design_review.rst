@@ -161,7 +161,7 @@ The change of the CMFB from the sinks to the top sources was read by one fresh r
 Review of the drawn integrator
 ------------------------------
 
-The landing that drew integrator 4 was read by one reviewer with the netlists, the layout script and the recorded runs. Its findings R17, R18 and R24 concern the circuit and the layout, and are fixed as below. R19 to R23 concern the benches and the trim procedure and are not yet taken up.
+The landing that drew integrator 4 was read by one reviewer with the netlists, the layout script and the recorded runs. Its findings R17, R18 and R24 concern the circuit and the layout, and are fixed as below. R19 to R23 concern the benches and the trim procedure. R20 to R23 are taken up below. R19 is not yet taken up: the saturation-margin row still skips integrator 4, the stability bench still uses the schematic integrator 4, and ``make crossings`` does not yet run integrator 4's settling, the trims at ff and ss at 1.08 V and 105 C, or the common-mode rows.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,26 @@ The landing that drew integrator 4 was read by one reviewer with the netlists, t
      - medium
      - A supply bench puts 20 mV on VDD at 200 kHz and at 1.98 MHz with a shorted input, integrator 4 extracted and two fixed mismatch seeds. The symmetric layout keeps the conversion small.
      - rows ``supply_rejection_200k`` and ``supply_rejection_1m98``
+   * - R20
+     - The trim procedure verified with no pass limit and clamped at +/-63 silently, so a die beyond the span passed.
+     - medium
+     - The procedure ends with a verdict and its reasons. A die fails when its offset needs a code beyond +/-63, when its verify read lies further from zero than 0.75 of its measured LSB, or when a read does not settle, and it then exits non-zero with no corner read. The thirty trims of the clean-clone CI run of commit b8ab787 left at most 0.48 of an LSB at their verify reads.
+     - pytest with stub dies beyond the span in each direction (unequal LSBs going up and down), at the sign boundary in both signs, with a verify that misses, and with a drifting output
+   * - R21
+     - trim_span could take one code's value for another's after a failed measure, and switch_conduction held only the signal-side switches, at 1 pF.
+     - medium, low
+     - Every measure of every deck starts from a value that no figure reaches and the deck stops with an error when it is still there. The trim span reads each code into its own vectors. The switch row takes the longer of the worst R_on over the whole range times 1 pF and the worst R_on over 0.25 to 0.35 V times 2.25 pF, the right plate of integrator 1. At slow_1p08V_0C these are 7.74 and 5.98 ns (``signoff sim``).
+     - a pytest check of every deck's measures, with a run that shows a failed measure keeping its start value; row ``switch_conduction``
+   * - R22
+     - The harness's ADC opened its top and bottom plates on the same edge, so the top gates' channel charge was in every reading.
+     - medium
+     - The bottom plates open as track falls and the top plates 2 ns later, and every bench reads the differential voltage that the capacitors hold, 3 ns after track falls. At typ_1p20V_27C (``signoff sim``, integrator 4 extracted) the step bench's DC gain fell from 0.094 to 0.051 dB and its full-scale gain from 0.075 to 0.032 dB, the tones' passband from 0.093 to 0.049 dB, and the model agreement from 0.145 to 0.102 dB.
+     - the known-answer tests of the tones, step, supply, agreement, measure and trim code, whose data is right only in the held sample, so that a read at the track edge fails them
+   * - R23
+     - The complement phases had no row, and no bench ran CLK at 45% or 55% duty.
+     - low
+     - The non-overlap row now takes the last gate of one phase against the first of the other, NMOS gates through 20% and PMOS gates through 80% of VDD, and the window row includes each complement's time below 20%. The phase benches run at 50%, 45% and 55% duty and print the worst. At the three corners the hand-written generator gives 2.83 to 4.96 ns of non-overlap and 218 to 221 ns of window, the routed one 2.91 to 4.93 ns and 218 to 221 ns.
+     - rows ``phase_nonoverlap``, ``phase_window`` and their routed twins
 
 Review of the common-mode reference
 -----------------------------------

@@ -216,3 +216,18 @@ Extracted synchroniser flops released on the wrong edge
 -------------------------------------------------------
 
 The integrator 4 settling bench of the drawn block simulates the phase generator with the kit's flops as extracted by signoff. Driven by the generator, integrator 4's reset was released one P2 edge early at typ_1p20V_27C in a rerun of that bench, where an earlier run had seen no release within 3 us, so the bench drove reset itself. The bench had none of the guard sources with which the filter's harness holds the solver's step over the capture edges. With those four sources added, the extracted flops released rst on the second P2 edge after RST_N, at 2.757, 2.761 and 2.756 us at the three corners, both with the generator as drawn and with its NOR clock gate replaced by the kit's latch-based gate (``signoff sim`` of trial benches, not kept). The gate that the second flop's output closes was therefore not the cause, and the generator keeps it. The settling bench now takes its reset from the generator, holds the step as the harness does, and reads the first whole integrating phase after that release, the P2 from 3.25 us. It read 0.0011% at slow_1p08V_0C, as before.
+
+Offset budget stopped on gmin stepping with KLU
+-----------------------------------------------
+
+The clean-clone run of commit b8ab787, the first with the KLU solver, failed on one item. The offset budget's operating points at typ_1p20V_27C and slow_1p08V_0C printed "Dynamic gmin stepping failed" and converged only by source stepping, and the budget takes any failed step as a failed run. The decks of that bench now select ngspice's Sparse solver, with which every operating point converged by gmin stepping again, and the budget reads 1.777, 1.781 and 1.738 mV as before (``signoff sim``). The same run's VCM kick deck at fast_1p32V_105C reached its operating point only through ngspice's transient fallback, which signoff reported as a note. Its figures were met, and we left it on KLU.
+
+ADC reading held the top gates' charge
+--------------------------------------
+
+The harness's ADC opened its top and bottom plates on the same track edge, so the channel charge of the top switches went into every sample that the benches read, 0.5 to 0.93% of the signal. The bottom plates now open first and every bench reads the voltage that the capacitors hold. At typ_1p20V_27C the DC gain fell from 0.094 to 0.051 dB (``signoff sim``, integrator 4 extracted). Opening the top plates at 249 ns, one nanosecond before the clear at 250 ns, stopped the -63 code of the trim span deck on "timestep too small" at VCM at 18.3 us, and its guard stopped the run with "the down read failed". The top plates now open at 246 ns, and the deck ran through at all three corners.
+
+Trim procedure without a verdict
+--------------------------------
+
+The trim procedure clamped its code at +/-63 and verified with no limit, so a die beyond the span passed with its offset untrimmed. It now ends with a verdict and exits non-zero for a failing die, with the reasons (see the datasheet's "Offset trim").

@@ -2,7 +2,9 @@ import math
 
 import numpy as np
 
-ADC_DELAY = 0.0  # the ADC takes the filter output at the falling edge of track
+# The held sample is read 3 ns after track falls, once the bottom plates and then the top plates
+# are open, and before the clear closes at 250 ns.
+ADC_DELAY = 3e-9
 
 
 def _series(time, values, minimum=2):
@@ -45,6 +47,14 @@ def falling_edges(time, values, level):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = values[index], values[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def held_sample(top_p, bottom_p, top_n, bottom_n):
+    """Differential voltage that the ADC's two capacitors hold, top plate against bottom plate."""
+    plates = [np.asarray(v, dtype=float) for v in (top_p, bottom_p, top_n, bottom_n)]
+    if any(p.shape != plates[0].shape for p in plates):
+        raise ValueError("the four plate voltages differ in shape")
+    return (plates[0] - plates[1]) - (plates[2] - plates[3])
 
 
 def adc_instants(time, track):

@@ -30,7 +30,10 @@ def trim_die(filter_model):
         amplifiers[k] = model.replace(amplifier, offset=sign * TRIM_DIE_OFFSET)
     die_model = model.replace(filter_model, amplifiers=amplifiers)
     die = model.ModelDie(die_model)
-    return trim.trim(die, trim.TRIM_TEMPERATURE, trim.TRIM_VDD), model.dc_gain(die_model)
+    trimmed, reasons = trim.trim(die, trim.TRIM_TEMPERATURE, trim.TRIM_VDD)
+    if reasons:
+        raise model.ModelError(f"the model die fails its trim: {'; '.join(reasons)}")
+    return trimmed, model.dc_gain(die_model)
 
 
 def figures(filter_model, parameters):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kimladder.measure import adc_instants, sample_at
+from kimladder.measure import adc_instants, held_sample, sample_at
 from kimladder.waveform import format_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,6 +41,11 @@ RING_GAIN = 0.173  # ring envelope per clock period at a code change, over the o
 EXTENSIONS = 4
 CLOCK_PERIOD = 500e-9
 
+# VERDICT
+# Rounding to the nearest code leaves at most half an LSB. The verify read may lie a quarter of
+# an LSB further out, for the array's nonlinearity and the reads' settle error.
+VERIFY_LIMIT = 0.75  # of the die's measured LSB
+
 # TRIM PINS
 # ngspice sets a breakpoint at a PWL corner only when it lands on the corner before it, so a corner
 # written by alter in the middle of a run is stepped over. Every transient therefore starts with
@@ -60,7 +65,7 @@ TRAN_STEP = "5n"
 TRAN_MAX = 25e-9
 TRAN_END = 260e-6
 RECORD = "trim_record.data"
-VECTORS = ("v(track)", "v(outp)", "v(outn)")
+VECTORS = ("v(track)", "v(adctp)", "v(adcbp)", "v(adctn)", "v(adcbn)")
 TITLE = "kimladder trim session"
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
@@ -74,6 +79,10 @@ FAILURE = re.compile(
 
 
 class TrimError(RuntimeError):
+    pass
+
+
+class UnsettledRead(TrimError):
     pass
 
 
@@ -282,7 +291,8 @@ class Session:
             instants = instants[instants > after]
             if instants.size < 2:
                 raise TrimError(f"fewer than two ADC instants after {after * 1e6:.4g} us")
-            samples = sample_at(data["time"], data["v(outp)"] - data["v(outn)"], instants)
+            held = held_sample(data["v(adctp)"], data["v(adcbp)"], data["v(adctn)"], data["v(adcbn)"])
+            samples = sample_at(data["time"], held, instants)
             envelope = ring_envelope(instants, samples)
             if envelope <= SETTLE_TARGET * DC_GAIN or extended == EXTENSIONS:
                 break
@@ -293,7 +303,7 @@ class Session:
         moved = final - last
         self.settle = max(self.settle, abs(moved))
         if abs(moved) > SETTLE_LIMIT * DC_GAIN:
-            raise TrimError(
+            raise UnsettledRead(
                 f"read at {instants[-1] * 1e6:.4g} us has not settled: "
                 f"the output moved {moved * 1e6:.2f} uV over its last clock period"
             )
@@ -322,9 +332,26 @@ class Session:
 
 # PROCEDURE
 
+def rounded_code(value):
+    return int(math.copysign(math.floor(abs(value) + 0.5), value))
+
+
 def nearest_code(value):
-    code = int(math.copysign(math.floor(abs(value) + 0.5), value))
-    return max(-CODE_LIMIT, min(CODE_LIMIT, code))
+    return max(-CODE_LIMIT, min(CODE_LIMIT, rounded_code(value)))
+
+
+def verdict(wanted_code, verify, lsb):
+    """Reasons for which a trimmed die fails, none for a die that passes."""
+    reasons = []
+    if abs(wanted_code) > CODE_LIMIT:
+        reasons.append(f"the offset needs code {wanted_code:+d}, beyond the array's +/-{CODE_LIMIT}")
+    limit = VERIFY_LIMIT * abs(lsb)
+    if not abs(verify) <= limit:
+        reasons.append(
+            f"the verify read of {verify * 1e3 / DC_GAIN:+.4f} mV is further from zero than "
+            f"{VERIFY_LIMIT:g} LSB ({limit * 1e3 / DC_GAIN:.4f} mV)"
+        )
+    return reasons
 
 
 def same_conditions(temperature, vdd):
@@ -355,6 +382,7 @@ def trim(session, temperature, vdd):
             f"code {estimate} moved the output by {(probe - untrimmed) * 1e6:.2f} uV, "
             f"less than a quarter of its nominal {abs(estimate) * NOMINAL_LSB * 1e6:.0f} uV"
         )
+    wanted = rounded_code(-untrimmed / lsb)
     code = nearest_code(-untrimmed / lsb)
 
     # VERIFY
@@ -366,23 +394,35 @@ def trim(session, temperature, vdd):
     else:
         verify = session.read(session.change(code), planned_wait(code - estimate))
 
-    # CORNER READ
-    if same_conditions(temperature, vdd):
-        corner = verify
-    else:
-        session.start(temperature, vdd, code, changes=False)
-        corner = session.read(RELEASE, AFTER_RESET)
+    # VERDICT
+    # A failing die leaves production here, so it has no corner read.
+    reasons = verdict(wanted, verify, lsb)
+    figures = {}
+    if not reasons:
+        if same_conditions(temperature, vdd):
+            corner = verify
+        else:
+            session.start(temperature, vdd, code, changes=False)
+            corner = session.read(RELEASE, AFTER_RESET)
+        figures["offset_mv"] = 1e3 * abs(corner) / DC_GAIN
     session.finish()
 
-    return {
-        "offset_mv": 1e3 * abs(corner) / DC_GAIN,
+    figures.update({
         "untrimmed_offset_mv": 1e3 * untrimmed / DC_GAIN,
         "verify_offset_mv": 1e3 * verify / DC_GAIN,
         "code": code,
         "lsb_mv": 1e3 * lsb / DC_GAIN,
         "settle_uv": 1e6 * session.settle / DC_GAIN,
         "sim_us": 1e6 * session.simulated,
-    }
+        "passed": int(not reasons),
+    })
+    return figures, reasons
+
+
+def verdict_line(reasons):
+    if not reasons:
+        return "verdict: pass"
+    return "verdict: fail, " + "; ".join(reasons)
 
 
 # COMMAND
@@ -437,8 +477,12 @@ def main(argv=None):
         session_file = workdir / "trim_session.sp"
         session_file.write_text(session_netlist(deck.read_text(), header, netlist))
         session = Session(session_file, workdir)
-        figures = trim(session, temperature, vdd)
+        figures, reasons = trim(session, temperature, vdd)
         text = format_figures(figures)
+    except UnsettledRead as error:
+        print(verdict_line([str(error)]))
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     except (ValueError, TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -447,6 +491,10 @@ def main(argv=None):
             session.close()
 
     print(text)
+    print(verdict_line(reasons))
+    if reasons:
+        print(f"trim: the die fails, {'; '.join(reasons)}", file=sys.stderr)
+        return 1
     return 0
 
 

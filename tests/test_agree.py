@@ -11,7 +11,8 @@ def record(gain=0.5, phase=0.3, tone=50e3, instants=None, end=62.4e-6):
     time = np.arange(0.0, end, 1e-9)
     track = np.where(((time - 10e-9) % 500e-9) < 234e-9, 1.2, 0.0) * (time > 10e-9)
     src = 0.2 * np.sin(2 * math.pi * tone * time)
-    out = gain * 0.2 * np.sin(2 * math.pi * tone * time - phase)
+    # The sample is right only once track has fallen, so a read at the track edge shows.
+    out = gain * 0.2 * np.sin(2 * math.pi * tone * time - phase) * np.where(track < 0.3, 1.0, 0.3)
     return {"time": time, "track": track, "out": out, "src": src}
 
 

@@ -7,6 +7,7 @@ from kimladder.measure import (
     adc_instants,
     f3db_quadratic,
     falling_edges,
+    held_sample,
     plateaus,
     sample_at,
     settle_time,
@@ -67,12 +68,24 @@ def test_no_falling_edge_fails():
         falling_edges([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 0.5)
 
 
-def test_adc_instants_are_the_falling_edges_of_track():
+def test_adc_instants_are_3_ns_after_the_falling_edges_of_track():
     time, track = track_wave(2e-6)
-    time = np.append(time, 1.7529e-6)
+    time = np.append(time, 1.7559e-6)
     track = np.append(track, 0.0)
     instants = adc_instants(time, track)
-    np.testing.assert_allclose(instants, 250.5e-9 + 500e-9 * np.arange(4), rtol=0, atol=1e-18)
+    np.testing.assert_allclose(instants, 253.5e-9 + 500e-9 * np.arange(4), rtol=0, atol=1e-18)
+
+
+def test_held_sample_is_top_against_bottom_on_each_side():
+    held = held_sample([0.70, 0.61], [0.60, 0.60], [0.50, 0.59], [0.60, 0.62])
+    np.testing.assert_allclose(held, [0.2, 0.04], rtol=0, atol=1e-15)
+    # A kick that moves both plates of a side together leaves the sample alone.
+    np.testing.assert_allclose(held_sample([0.75], [0.65], [0.50], [0.60]), [0.2], rtol=0, atol=1e-15)
+
+
+def test_held_sample_needs_four_plates_of_one_shape():
+    with pytest.raises(ValueError, match="differ in shape"):
+        held_sample([0.7, 0.7], [0.6], [0.5, 0.5], [0.6, 0.6])
 
 
 def test_adc_instants_need_a_track():

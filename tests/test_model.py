@@ -178,7 +178,9 @@ def test_trim_procedure_on_the_model_lands_within_half_an_lsb(offset):
     die = model.ModelDie(model.replace(ladder, amplifiers={
         k: model.replace(a, offset=offset if k == 1 else 0.0) for k, a in ladder.amplifiers.items()
     }))
-    result = trim.trim(die, trim.TRIM_TEMPERATURE, trim.TRIM_VDD)
+    result, reasons = trim.trim(die, trim.TRIM_TEMPERATURE, trim.TRIM_VDD)
+    assert reasons == []
+    assert result["passed"] == 1
     assert abs(result["verify_offset_mv"]) <= 0.5 * 0.25 * 1.01
     assert math.copysign(1, result["code"]) == -math.copysign(1, result["untrimmed_offset_mv"])
     assert abs(result["untrimmed_offset_mv"]) > 0.9

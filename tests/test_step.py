@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from kimladder.measure import ADC_DELAY
 from kimladder.step import measure
 from kimladder.waveform import parse_figures
 from post_script import run_post as run_post_script
@@ -31,7 +32,7 @@ def bench_data(levels, drifts, gains=None):
         src_corners += [end - PLATEAU + 1e-9, end]
         src_levels += [level, level]
 
-    instants = falls + 0.5e-9
+    instants = falls + 0.5e-9 + ADC_DELAY
     time = np.union1d(np.arange(0.0, stop, 5e-9), np.concatenate([track_corners, src_corners, instants]))
     time = np.append(time[time < stop], stop)
     track = np.interp(time, track_corners, track_levels)
@@ -42,7 +43,7 @@ def bench_data(levels, drifts, gains=None):
         last = instants[instants <= end][-1]
         inside = (time > end - PLATEAU) & (time <= end)
         out[inside] = OFFSET + gains[level] * level + drift * (time[inside] - last) / PERIOD
-    out = np.where(track > 0.3, out, -out)  # only the output while track is high is right
+    out = np.where(track < 0.3, out, -out)  # only the sample that the capacitors hold is right
     return {"time": time, "track": track, "out": out, "src": src}
 
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from kimladder.measure import ADC_DELAY
 from kimladder.supply import measure
 from kimladder.waveform import parse_figures
 from post_script import run_post as run_post_script
@@ -13,15 +14,15 @@ VDD = 1.2
 
 
 def bench_data(out_200k=200e-6, out_20k=20e-6, ripple=0.02, stop=STOP):
-    """Supply ripple of the bench and an output that carries the given tones only while track is high."""
+    """Supply ripple of the bench and a held sample that carries the given tones only once track has fallen."""
     starts = np.arange(0.0, stop, 1 / CLOCK)
     corners = np.sort(np.concatenate([starts, starts + 1e-9, starts + 250e-9, starts + 251e-9]))
     levels = np.tile([0.0, VDD, VDD, 0.0], starts.size)
-    instants = starts + 250.5e-9
+    instants = starts + 250.5e-9 + ADC_DELAY
     time = np.union1d(np.union1d(np.arange(0.0, stop, 5e-9), corners), instants)
     time = np.append(time[time < stop], stop)
     track = np.interp(time, corners, levels)
-    held = np.where(track > 0.3 * VDD, 1.0, 0.2)
+    held = np.where(track < 0.3 * VDD, 1.0, 0.2)
     out = out_200k * np.sin(2 * math.pi * 200e3 * time + 0.4) + out_20k * np.sin(2 * math.pi * 20e3 * time - 1.1)
     supply = VDD + ripple * (np.sin(2 * math.pi * 200e3 * time) + np.sin(2 * math.pi * 1.98e6 * time + 0.2))
     return {"time": time, "track": track, "out": held * (out + 1e-3), "supply": supply}

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from kimladder.measure import ADC_DELAY
 from kimladder.tones import measure
 from kimladder.waveform import parse_figures
 from post_script import run_post as run_post_script
@@ -44,13 +45,14 @@ def bench_data(tones=TONES, stop=STOP, late_edge=0.0):
         falls[250] += late_edge
     corners = np.sort(np.concatenate([rises, rises + 1e-9, falls, falls + 1e-9]))
     levels = np.tile([0.0, 1.2, 1.2, 0.0], rises.size)
-    instants = falls + 0.5e-9
+    instants = falls + 0.5e-9 + ADC_DELAY
     time = np.union1d(np.union1d(np.arange(0.0, stop, 5e-9), corners), instants)
     time = np.append(time[time < stop], stop)
     track = np.interp(time, corners, levels)
 
-    # The output is right only while track is high, so a read at the wrong edge shows.
-    held = np.where(track > 0.3, 1.0, 0.3)
+    # The sample is right only once track has fallen and the capacitors hold it, so a read of the
+    # output at the track edge shows.
+    held = np.where(track < 0.3, 1.0, 0.3)
     return {
         "time": time,
         "track": track,

@@ -31,6 +31,7 @@ from kimladder.trim import (
     ring_envelope,
     session_netlist,
     slot_after,
+    verdict,
 )
 from kimladder.waveform import parse_figures, read_wrdata
 
@@ -270,7 +271,7 @@ def test_a_change_takes_effect_at_its_slot(session):
     session.read(slot, AFTER_CHANGE)
     session.finish()
     data = read_wrdata(session.workdir / "trim_record.data")
-    output = 1e3 * (data["v(outp)"] - data["v(outn)"])
+    output = 1e3 * (data["v(adctp)"] - data["v(adctn)"])
     before, after = sample_at(data["time"], output, [slot - 50e-9, slot + PIN_EDGE + 1e-6])
     old, new = stub_output(0), stub_output(-20)
     assert before == pytest.approx(old, abs=1e-6)
@@ -314,7 +315,9 @@ def test_trim_at_a_hot_corner(tmp_path):
     assert figures["offset_mv"] == pytest.approx(abs(corner), abs=1e-5)
     assert figures["settle_uv"] < 0.01
     assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(code) + FIRST_READ), abs=0.02)
-    assert list(figures) == ["offset_mv", "untrimmed_offset_mv", "verify_offset_mv", "code", "lsb_mv", "settle_uv", "sim_us"]
+    assert figures["passed"] == 1
+    assert list(figures) == ["offset_mv", "untrimmed_offset_mv", "verify_offset_mv", "code", "lsb_mv", "settle_uv", "sim_us", "passed"]
+    assert result.stdout.splitlines()[-1] == "verdict: pass"
 
 
 def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
@@ -326,15 +329,69 @@ def test_trim_at_27c_and_1v2_uses_the_verify_read(tmp_path):
     assert figures["sim_us"] == pytest.approx(1e6 * probe_read_end(-12), abs=0.02)
 
 
-def test_code_is_clamped_to_the_array(tmp_path):
-    deck = stub_variant(tmp_path, "offset=3.8m", "offset=-25m")
+@pytest.mark.parametrize("offset, code, wanted", [(-25.0, 63, 71), (25.0, -63, -87)])
+def test_a_die_beyond_the_span_fails_at_the_clamped_code(tmp_path, offset, code, wanted):
+    # The probe sits at the clamped code, where the stub's bow makes the LSB 0.3515 mV going up and
+    # 0.2885 mV going down, so 25 mV asks for 71 and 87 codes.
+    deck = stub_variant(tmp_path, "offset=3.8m", f"offset={offset}m")
     result = run_trim(tmp_path, deck=deck, temperature="0", vdd="1.08")
+    assert result.returncode == 1
+    figures = parse_figures(result.stdout)
+    assert figures["code"] == code
+    assert figures["passed"] == 0
+    assert figures["verify_offset_mv"] == pytest.approx(stub_output(code, offset=offset), abs=1e-5)
+    assert "offset_mv" not in figures
+    assert figures["sim_us"] == pytest.approx(1e6 * probe_read_end(code), abs=0.02)
+    verdict = result.stdout.splitlines()[-1]
+    assert verdict.startswith("verdict: fail, the offset needs code ")
+    assert f"code {wanted:+d}, beyond" in verdict
+    assert "verify read" in verdict
+    assert "the die fails" in result.stderr
+
+
+@pytest.mark.parametrize("offset, code", [(0.17, -1), (-0.17, 1), (0.15, 0), (-0.15, 0)])
+def test_an_offset_at_the_sign_boundary_passes_at_its_nearest_code(tmp_path, offset, code):
+    # Half an LSB is 0.16 mV, so 0.17 mV takes a code of the other sign and 0.15 mV keeps code 0.
+    deck = stub_variant(tmp_path, "offset=3.8m", f"offset={offset}m")
+    result = run_trim(tmp_path, deck=deck, temperature="27", vdd="1.2")
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert figures["code"] == 63
-    assert figures["verify_offset_mv"] == pytest.approx(stub_output(63, offset=-25.0), abs=1e-5)
-    assert figures["offset_mv"] == pytest.approx(abs(stub_output(63, 0.0, 1.08, offset=-25.0)), abs=1e-5)
-    assert figures["sim_us"] == pytest.approx(1e6 * (probe_read_end(63) + FIRST_READ), abs=0.02)
+    assert figures["code"] == code
+    assert figures["passed"] == 1
+    assert figures["offset_mv"] == pytest.approx(abs(stub_output(code, offset=offset)), abs=1e-5)
+    assert abs(figures["verify_offset_mv"]) <= 0.5 * figures["lsb_mv"]
+    assert result.stdout.splitlines()[-1] == "verdict: pass"
+
+
+def test_a_die_whose_verify_misses_fails(tmp_path):
+    # A bowed array: the probe at -12 measures 0.2 mV a code, which sends the code to -19, where
+    # the output is 3.8 - 6.08 + 3.61 = 1.33 mV, far over 0.75 of that LSB.
+    deck = stub_variant(tmp_path, "slope=0.32m bow=0.5u", "slope=0.32m bow=10u")
+    result = run_trim(tmp_path, deck=deck)
+    assert result.returncode == 1
+    figures = parse_figures(result.stdout)
+    assert figures["lsb_mv"] == pytest.approx(0.32 - 0.01 * 12, abs=1e-6)
+    assert figures["code"] == -19
+    assert figures["verify_offset_mv"] == pytest.approx(3.8 - 0.32 * 19 + 0.01 * 361, abs=1e-5)
+    assert figures["passed"] == 0
+    assert "offset_mv" not in figures
+    verdict = result.stdout.splitlines()[-1]
+    assert verdict.startswith("verdict: fail, the verify read of +1.3")
+    assert "beyond" not in verdict
+
+
+@pytest.mark.parametrize("verify, lsb, fails", [(0.24e-3, 0.32e-3, False), (-0.24e-3, 0.32e-3, False), (0.241e-3, 0.32e-3, True), (-0.241e-3, 0.32e-3, True), (0.1e-3, -0.32e-3, False)])
+def test_verify_limit_is_three_quarters_of_the_measured_lsb(verify, lsb, fails):
+    assert bool(verdict(0, verify, lsb)) == fails
+
+
+def test_verdict_names_each_reason():
+    assert verdict(63, 0.0, 0.32e-3) == []
+    reasons = verdict(-64, 0.5e-3, 0.32e-3)
+    assert len(reasons) == 2
+    assert "code -64" in reasons[0]
+    assert "+0.5000 mV" in reasons[1]
+    assert verdict(0, float("nan"), 0.32e-3)
 
 
 def test_a_weak_array_takes_a_third_read_at_the_measured_code(tmp_path):
@@ -405,10 +462,15 @@ def test_a_ringing_release_extends_its_read(tmp_path):
 )
 def test_settle_figure_is_the_worst_read(tmp_path, window, reads):
     # 3 uV a period is above the 2.53 uV target, so each read drifting so takes every extension,
-    # and below the 5.06 uV limit, so it passes.
+    # and below the 5.06 uV limit, so every read settles. A die that drifts through every read
+    # moves 0.26 mV between its probe and its verify read and fails that read's limit.
     deck = stub_variant(tmp_path, "drift=0 drift_start=0 drift_stop=1", f"drift=6 {window}")
     result = run_trim(tmp_path, deck=deck, temperature="27", vdd="1.2")
-    assert result.returncode == 0, result.stderr
+    if reads == "every":
+        assert result.returncode == 1
+        assert result.stdout.splitlines()[-1].startswith("verdict: fail, the verify read")
+    else:
+        assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["settle_uv"] == pytest.approx(3.0, abs=1e-3)
 
 
@@ -432,7 +494,8 @@ def test_unsettled_read_fails(tmp_path):
     assert result.returncode != 0
     assert "has not settled" in result.stderr
     assert "20.00 uV" in result.stderr
-    assert result.stdout == ""
+    assert result.stdout.startswith("verdict: fail, read at ")
+    assert "has not settled" in result.stdout
 
 
 def test_missing_header_fails(tmp_path):
@@ -456,7 +519,7 @@ def test_missing_corner_fails(tmp_path):
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("boutn outn 0", "boutn outm 0", "outn"),
+        ("boutn adctn 0", "boutn adctm 0", "adctn"),
         ("vsupply supply 0 {vdd}", "vsupply supply 0 {vdd}\nxmissing supply 0 kl_missing", "ngspice failed"),
         ("vtrimsign trim_sign", "vtrimsgn trim_sign", "vtrimsign"),
         ("slope=0.32m bow=0.5u", "slope=0 bow=0", "less than a quarter"),

@@ -29,8 +29,15 @@ btarget target 0 v = offset + slope*v(code) + bow*v(code)*v(code) + (v(thermal) 
 + + tail*exp(-time/tail_tau) + drift*(min(max(time, drift_start), drift_stop) - drift_start)
 rlag target diff 1k
 clag diff 0 {lag / 1k}
-boutp outp 0 v = {vcm} + 0.5*v(diff)
-boutn outn 0 v = {vcm} - 0.5*v(diff)
+
+* ADC CAPACITORS
+* The top plates carry the output and the bottom plates sit at VCM once track has fallen, so the
+* held sample is the output. While track is high the P bottom plate sits 1 mV off, so a read at
+* the track edge rather than of the held sample shows.
+boutp adctp 0 v = {vcm} + 0.5*v(diff)
+boutn adctn 0 v = {vcm} - 0.5*v(diff)
+bbottomp adcbp 0 v = {vcm} + 1m * (v(track) > {0.3 * vdd})
+vbottomn adcbn 0 {vcm}
 
 .ic v(diff)=0
-.save v(track) v(outp) v(outn)
+.save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn)
