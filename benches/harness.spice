@@ -71,22 +71,16 @@ xdut inp inn outp outn clk rst_n ibias vcm vrefp vrefn
 + trim0 trim1 trim2 trim3 trim4 trim5 trim_sign vdd vss kl_filter
 
 * ADC SAMPLING LOAD
-* The ADC samples as a SAR input does. Its bottom plates open first, as track falls 6 ns before
-* CLK falls, and that freezes the charge on its capacitors. The top plates open 2 ns later, so
-* the charge of their gates moves both plates of each capacitor together and stays out of the
-* sample. The figure is the differential voltage that the capacitors hold. Both plates are
-* cleared to VCM while CLK is low, so every acquisition kicks the whole step from VCM back into
-* integrator 4. The top and clear pulses rise with track, and the clear pulses fall with CLK.
-* With the top plates opening at 249 ns, against the clear at 250 ns, a trim span run at
-* typ_1p20V_27C stopped on "timestep too small" at VCM.
+* The ADC samples on its bottom plates, as a SAR input does, so its sample is the filter output
+* at the falling edge of track, 6 ns before CLK falls. Both plates are cleared to VCM while CLK
+* is low, so every acquisition kicks the whole step from VCM back into integrator 4. The clear
+* pulses share the clock's edges to spare the simulator two breakpoints a period.
 vtrack track 0 pulse(0 {vdd} 10n 1n 1n 233n 500n)
 vtrackn trackn 0 pulse({vdd} 0 10n 1n 1n 233n 500n)
-vtop top 0 pulse(0 {vdd} 10n 1n 1n 235n 500n)
-vtopn topn 0 pulse({vdd} 0 10n 1n 1n 235n 500n)
 vclear clear 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 vclearn clearn 0 pulse({vdd} 0 250n 1n 1n 249n 500n)
-xadctp outp adctp top topn vdd vss kl_switch
-xadctn outn adctn top topn vdd vss kl_switch
+xadctp outp adctp track trackn vdd vss kl_switch
+xadctn outn adctn track trackn vdd vss kl_switch
 xadcbp adcbp vcm track trackn vdd vss kl_switch
 xadcbn adcbn vcm track trackn vdd vss kl_switch
 xadcctp adctp vcm clear clearn vdd vss kl_switch

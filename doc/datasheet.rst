@@ -71,7 +71,7 @@ Operating conditions
    * - source
      - 5 kOhm per side
    * - load
-     - 1 pF sampling capacitor per side, bottom plates opened 2 ns before the top plates, as a SAR input
+     - 1 pF sampling capacitor per side, bottom-plate sampled
    * - full scale
      - 0.8 Vpp differential
    * - bias current
@@ -88,7 +88,7 @@ The filter's response at the three corners, with the model from that corner's bl
 
 .. image:: kl_response.png
 
-Every transistor figure read at the ADC is the differential voltage that its two capacitors hold, read 3 ns after track falls. The bottom plates open on that edge and the top plates 2 ns later, so the charge of the top switches' gates stays out of the sample.
+Every transistor figure read at the ADC is the differential voltage that its two capacitors hold, read 3 ns after track falls. Both plates open on that edge, so the charge of the top switches' gates is still in the sample (finding R22 of the design review).
 
 The settled differential step at the three corners, read at the ADC instant:
 

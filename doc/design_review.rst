@@ -161,7 +161,7 @@ The change of the CMFB from the sinks to the top sources was read by one fresh r
 Review of the drawn integrator
 ------------------------------
 
-The landing that drew integrator 4 was read by one reviewer with the netlists, the layout script and the recorded runs. Its findings R17, R18 and R24 concern the circuit and the layout, and are fixed as below. R19 to R23 concern the benches and the trim procedure. R20 to R23 are taken up below. R19 is not yet taken up: the saturation-margin row still skips integrator 4, the stability bench still uses the schematic integrator 4, and ``make crossings`` does not yet run integrator 4's settling, the trims at ff and ss at 1.08 V and 105 C, or the common-mode rows.
+The landing that drew integrator 4 was read by one reviewer with the netlists, the layout script and the recorded runs. Its findings R17, R18 and R24 concern the circuit and the layout, and are fixed as below. R19 to R23 concern the benches and the trim procedure. R20, R21 and R23 are taken up below, and R22 in part. R19 is not yet taken up: the saturation-margin row still skips integrator 4, the stability bench still uses the schematic integrator 4, and ``make crossings`` does not yet run integrator 4's settling, the trims at ff and ss at 1.08 V and 105 C, or the common-mode rows.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,8 @@ The landing that drew integrator 4 was read by one reviewer with the netlists, t
    * - R22
      - The harness's ADC opened its top and bottom plates on the same edge, so the top gates' channel charge was in every reading.
      - medium
-     - The bottom plates open as track falls and the top plates 2 ns later, and every bench reads the differential voltage that the capacitors hold, 3 ns after track falls. At typ_1p20V_27C (``signoff sim``, integrator 4 extracted) the step bench's DC gain fell from 0.094 to 0.051 dB and its full-scale gain from 0.075 to 0.032 dB, the tones' passband from 0.093 to 0.049 dB, and the model agreement from 0.145 to 0.102 dB.
-     - the known-answer tests of the tones, step, supply, agreement, measure and trim code, whose data is right only in the held sample, so that a read at the track edge fails them
+     - Every bench now reads the differential voltage that the capacitors hold, 3 ns after track falls. The early bottom-plate edge is not in. With the top plates opening later, the step bench's DC gain at typ_1p20V_27C fell from 0.094 to 0.051 dB, the tones' passband from 0.093 to 0.049 dB and the model agreement from 0.145 to 0.102 dB (``signoff sim``, integrator 4 extracted), but the trim span deck and, in a clean-clone CI run, the overload deck at slow_1p08V_0C stopped on "timestep too small" at VCM. The harness keeps the shared edge until that is solved, so the figures still hold the top gates' charge.
+     - the known-answer tests of the tones, step, supply, agreement, measure and trim code, whose data is right only in the held sample, so that a read at the track edge fails them. The bottom-plate edge has no coverage yet.
    * - R23
      - The complement phases had no row, and no bench ran CLK at 45% or 55% duty.
      - low

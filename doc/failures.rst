@@ -222,10 +222,10 @@ Offset budget stopped on gmin stepping with KLU
 
 The clean-clone run of commit b8ab787, the first with the KLU solver, failed on one item. The offset budget's operating points at typ_1p20V_27C and slow_1p08V_0C printed "Dynamic gmin stepping failed" and converged only by source stepping, and the budget takes any failed step as a failed run. The decks of that bench now select ngspice's Sparse solver, with which every operating point converged by gmin stepping again, and the budget reads 1.777, 1.781 and 1.738 mV as before (``signoff sim``). The same run's VCM kick deck at fast_1p32V_105C reached its operating point only through ngspice's transient fallback, which signoff reported as a note. Its figures were met, and we left it on KLU.
 
-ADC reading held the top gates' charge
---------------------------------------
+ADC reading holds the top gates' charge
+---------------------------------------
 
-The harness's ADC opened its top and bottom plates on the same track edge, so the channel charge of the top switches went into every sample that the benches read, 0.5 to 0.93% of the signal. The bottom plates now open first and every bench reads the voltage that the capacitors hold. At typ_1p20V_27C the DC gain fell from 0.094 to 0.051 dB (``signoff sim``, integrator 4 extracted). Opening the top plates at 249 ns, one nanosecond before the clear at 250 ns, stopped the -63 code of the trim span deck on "timestep too small" at VCM at 18.3 us, and its guard stopped the run with "the down read failed". The top plates now open at 246 ns, and the deck ran through at all three corners.
+The harness's ADC opens its top and bottom plates on the same track edge, so the channel charge of the top switches goes into every sample that the benches read, 0.5 to 0.93% of the signal. Every bench now reads the voltage that the capacitors hold, 3 ns after track falls. We tried opening the top plates later. At typ_1p20V_27C the DC gain then fell from 0.094 to 0.051 dB (``signoff sim``, integrator 4 extracted). With the top plates opening at 249 ns, one nanosecond before the clear at 250 ns, the -63 code of the trim span deck stopped on "timestep too small" at VCM at 18.3 us, and its guard stopped the run with "the down read failed". With them at 246 ns the trim span deck ran through at all three corners, but the clean-clone CI run of commit 9e659ba stopped the overload deck at slow_1p08V_0C the same way at 18.5 us. The harness is back to the shared edge, and the cause is not found.
 
 Trim procedure without a verdict
 --------------------------------

@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-# The held sample is read 3 ns after track falls, once the bottom plates and then the top plates
-# are open, and before the clear closes at 250 ns.
+# The held sample is read 3 ns after track falls, once the plates are open and before the clear
+# closes at 250 ns.
 ADC_DELAY = 3e-9
 
 

@@ -142,7 +142,7 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 - The input branch is raised once, by 0.97%, for the charge that it draws through the 5 kOhm source and the 1 kOhm prefilter resistor.
 - Virtual grounds sit at VCMI = 0.30 V, where the NMOS carries the switch, and outputs at VCM = 0.60 V. Each CMFB refreshes to VCM less vcmr, the gate level that a replica half OTA in the bias network finds for its own top source, so the output common mode does not depend on the ratios of the bias mirrors. The sinks' and tails' mirror references sit at the drain voltages of the devices that they mirror, held by a follower and an amplifier.
 - The production trim ends with a verdict. A die fails when its code would clamp, when its verify read lies more than 0.75 LSB from zero, or when a read does not settle.
-- The benches read the ADC as a SAR input samples: bottom plates open first, and the figure is the voltage that the capacitors hold.
+- The benches read the voltage that the ADC's capacitors hold, 3 ns after track falls.
 - Integrator 4 is drawn as mirror images about one centre line, with every capacitor's bottom plate on its driven side, so that the P and N halves of each differential net have the same wiring.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
 - The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code on the schematic. The drawn array's top-plate tabs raise it to about 0.31 mV over the whole span as extracted, and the trim probes read 0.31 to 0.39 mV over their few codes.
