@@ -82,7 +82,7 @@ Performance
 
 .. include:: results.rst
 
-The table and the plots below come from the clean-clone CI run of commit f3c7cc2. ``doc/plots.py`` draws the plots from that run's output folder. In them, the transistor points are ngspice runs of the whole filter with integrator 4 extracted, and the curves are the model.
+The table and the plots below come from the clean-clone CI run of commit 1d40dc3. ``doc/plots.py`` draws the plots from that run's output folder. In them, the transistor points are ngspice runs of the whole filter with integrator 4 extracted, and the curves are the model.
 
 The filter's response at the three corners, with the model from that corner's block simulations beside the transistor tones, and the ideal LDI ladder:
 
@@ -145,7 +145,7 @@ Common mode and supply
 
 Each OTA's switched-capacitor CMFB refreshes its capacitors to VCM less vcmr, and vcmr comes from a replica half OTA in the bias network whose top source takes its gate from its own output. That top source carries exactly the replica sink's current less its pair's, so at vcmr every OTA's top sources balance their sinks against their pair with the outputs at VCM, whatever the ratios of the bias mirrors. The ``common_mode_integrator`` rows give the settled output common mode of each integrator at the three corners, with integrator 4 extracted. Mismatch between the replica and an OTA moves that OTA's common mode by a sigma of about 2 to 3 mV (four seeds at typ_1p20V_27C, ``signoff sim``).
 
-The supply bench puts 20 mV on VDD at 200 kHz and at 1.98 MHz with the input shorted, integrator 4 extracted and two mismatch seeds, and reads the differential output at the ADC instants. The 1.98 MHz ripple lands on 20 kHz, inside the passband, where the filter's 0 dB gain makes the output figure the input-referred one. The 200 kHz ripple stays at 200 kHz, in the stop band. There the table compares the supply tone with the output ripple, since referring that ripple through the stop band's 47 dB of attenuation would describe an input tone that is not there. Referred that way, the 200 kHz figure would be 47 dB lower. In the run above the two seeds left 2.5 and 10.5 uV at 200 kHz and 2.2 and 42 uV at 20 kHz, so the rejection depends mostly on mismatch.
+The supply bench puts 20 mV on VDD at 200 kHz and at 1.98 MHz with the input shorted, integrator 4 extracted and two mismatch seeds, and reads the differential output at the ADC instants. The 1.98 MHz ripple lands on 20 kHz, inside the passband, where the filter's 0 dB gain makes the output figure the input-referred one. The 200 kHz ripple stays at 200 kHz, in the stop band. There the table compares the supply tone with the output ripple, since referring that ripple through the stop band's 47 dB of attenuation would describe an input tone that is not there. Referred that way, the 200 kHz figure would be 47 dB lower. In the run above the two seeds left 3.2 and 11.6 uV at 200 kHz and 6.5 and 45 uV at 20 kHz, so the rejection depends mostly on mismatch.
 
 Layout
 ------

@@ -210,7 +210,7 @@ The clean-clone run of commit 7829370 used 414.2 CPU-minutes, over the 400 budge
 - The filter benches use ngspice's KLU solver. On 6 us of the power deck it halved the matrix factor time and gave the same common mode within 0.1 uV, and the typical tones run gave the same gain within 0.001 dB.
 - The supply bench reads over one period of the 20 kHz alias, 50 us, in place of 100 us. Its two seeds read 65.4 and 78.2 dB at 200 kHz and 53.5 and 79.7 dB at 1.98 MHz, against 65.6, 78.2, 53.5 and 79.1 dB before.
 
-With the first two changes the ten typical trim runs (``signoff sim``, eight at a time) took 45.5 CPU-minutes against 57.3 in CI, with the same codes and trimmed offsets within 20 uV.
+With the first two changes the ten typical trim runs (``signoff sim``, eight at a time) took 45.5 CPU-minutes against 57.3 in CI, with the same codes and trimmed offsets within 20 uV. The clean-clone run of commit 1d40dc3, which also holds the changes of the entries below, used 292.7 CPU-minutes, 41.6 min of wall time on 8 cores.
 
 Extracted synchroniser flops released on the wrong edge
 -------------------------------------------------------

@@ -36,6 +36,10 @@ def read_sample(folder):
         if line.startswith("trim: "):
             failure = line[len("trim: "):].strip()
             continue
+        if line.startswith("verdict: "):
+            if line != "verdict: pass":
+                failure = line[len("verdict: "):].strip()
+            continue
         match = FIGURE.match(line)
         if not match:
             raise SeedsError(f"{log}:{number}: '{line.strip()}' is neither a figure nor an error of the trim")
