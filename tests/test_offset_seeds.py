@@ -96,11 +96,13 @@ def test_folder_without_samples_fails(tmp_path):
         ("command.log", "sim_us = 119.1\n", "sim_us = 119.1\nsim_us = 120\n", "printed twice"),
         ("command.log", "sim_us = 119.1\n", "sim_us = 119.1\nSegmentation fault\n", "neither a figure"),
         ("command.log", "sim_us = 119.1\n", "sim_us = 119.1\ntrim: ngspice ended\n", "holds figures and the error"),
+        ("command.log", "sim_us = 119.1\n", "sim_us = 119.1\nverdict: fail, the verify read of +0.3 mV\n", "holds figures and the error"),
+        ("command.log", "sim_us = 119.1\n", "sim_us = 119.1\nverdict: passed\n", "holds figures and the error"),
         ("header.spice", "seed=1 ", "", "0 seeds"),
         ("header.spice", "seed=1 ", "seed=2 ", "seed 2 at typ_1p20V_27C appears twice"),
     ],
     ids=["garbled number", "fractional code", "missing figure", "not finite", "repeated figure", "stray line",
-         "figures and an error", "no seed", "repeated seed"],
+         "figures and an error", "failing verdict", "unknown verdict", "no seed", "repeated seed"],
 )
 def test_garbled_sample_fails(tmp_path, file_name, old, new, message):
     output = copy_case(tmp_path, "typical")
