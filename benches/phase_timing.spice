@@ -13,7 +13,7 @@ set worst_release = 1
 foreach duty 0.5 0.45 0.55
   alterparam duty = $duty
   reset
-  tran 5n 4.2u
+  tran 5n 2.7u
 
   let low = 0.2 * supply
   let mid = 0.5 * supply
@@ -32,7 +32,7 @@ foreach duty 0.5 0.45 0.55
   while k < 4
     let edge = 0
     while edge < 2
-      let td = 1.9495u + k * 500n + edge * $duty * 500n
+      let td = 0.4495u + k * 500n + edge * $duty * 500n
       if edge = 0
         set ending = p2
         set ending_early = p2e
@@ -149,23 +149,23 @@ foreach duty 0.5 0.45 0.55
   end
 
   * RESET RELEASE
-  * rst must be high in reset, and must fall after RST_N rises at 2 us and before the supply window.
+  * rst must be high in reset, and must fall after RST_N rises at 0.5 us and before the supply window.
   let t = -1
-  meas tran t find v(rst) at=1.9u > /dev/null
+  meas tran t find v(rst) at=0.4u > /dev/null
   let reset_held = t
   let t = -1
-  meas tran t find v(rstn) at=1.9u > /dev/null
+  meas tran t find v(rstn) at=0.4u > /dev/null
   let reset_held_complement = t
   if (reset_held < high) | (reset_held_complement > low)
     let failures = failures + 1
   end
   let t = -1
-  meas tran t when v(rst)=$&mid fall=1 td=2u > /dev/null
+  meas tran t when v(rst)=$&mid fall=1 td=0.5u > /dev/null
   let release = t
   let t = -1
-  meas tran t when v(rstn)=$&mid rise=1 td=2u > /dev/null
+  meas tran t when v(rstn)=$&mid rise=1 td=0.5u > /dev/null
   let release_complement = t
-  if (release < 2u) | (release_complement < 2u) | (release > 3u)
+  if (release < 0.5u) | (release_complement < 0.5u) | (release > 1.5u)
     let failures = failures + 1
   end
   let t = -1
@@ -187,7 +187,7 @@ foreach duty 0.5 0.45 0.55
   * Two whole periods between CLK rising edges, after the reset lines have settled.
   * The source current is negative while it delivers, so a failed measure is caught by the positive start value.
   let t = 1
-  meas tran t avg i(vsupply) from=3.05u to=4.05u > /dev/null
+  meas tran t avg i(vsupply) from=1.55u to=2.55u > /dev/null
   if t >= 0
     let failures = failures + 1
   end

@@ -11,11 +11,11 @@ vground vss 0 0
 
 * CLOCK AND RESET
 * CLK rises at 50 ns and every 500 ns after, high for duty of the period. RST_N is released at
-* 2 us, between clock edges.
+* 0.5 us, between clock edges.
 .param duty = 0.5
 vclock clock_source 0 pulse(0 {vdd} 49.5n 1n 1n {duty * 500n - 1n} 500n)
 rclock clock_source clk 200
-vreset reset_source 0 pwl(0 0 2u 0 2.001u {vdd})
+vreset reset_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
 rreset reset_source rst_n 1k
 
 * The operating point is started in the state that CLK low sets, because the latch otherwise needs source stepping.

@@ -6,6 +6,7 @@ kimladder supply
 .include $ROOT/circuit/kl_integrator4.spice
 .include $ROOT/circuit/kl_filter.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/small_signal.spice
 
 * SHORTED INPUT
 vsourcep srcp 0 {vcm}
@@ -16,6 +17,8 @@ vsourcen srcn 0 {vcm}
 * RIPPLE
 * 20 mV on VDD at 200 kHz and at 1.98 MHz, which lands on 20 kHz after sampling. Both start
 * with the run, so the 40 us before the window also settles the filter's response to them.
+* Keep the 10 ns step limit. At 20 and 25 ns the worse seed moved by 0.08 dB or less, but the
+* better one, with 3 uV of output ripple, read its 1.98 MHz rejection 0.14 and 0.18 dB lower.
 .control
 set num_threads=1
 alter @vripple_low[sin] = [ 0 20m 200k ]

@@ -6,6 +6,7 @@ kimladder tones
 .include $ROOT/circuit/kl_integrator4.spice
 .include $ROOT/circuit/kl_filter.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/small_signal.spice
 
 * MULTITONE SOURCE
 * Amplitudes add up to the 0.4 V full-scale peak, so no node of the scaled ladder clips.
@@ -20,6 +21,9 @@ bsourcen srcn 0 v = {vcm} - 0.5 * (a10k * sin(2 * pi * 10e3 * time) + a40k * sin
 
 .save v(track) v(adctp) v(adcbp) v(adctn) v(adcbn) v(srcp) v(srcn)
 
+* Keep the 10 ns step limit and the 40 us settle. At 20 and 25 ns alias_db read 0.12 and 0.19 dB
+* higher at typical. The 200 kHz tone still carries the start's ringing at 40 us, and a window
+* that starts 0.5 us earlier reads its attenuation 0.2 dB higher.
 .control
 set num_threads=1
 tran 5n 142.2u 0 10n

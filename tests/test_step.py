@@ -14,10 +14,15 @@ PLATEAU = 40e-6
 GAIN = 0.99
 FULL_SCALE_GAIN = 0.98
 OFFSET = 3e-3
+FIRST_STAGE = 1 / (1 + 0.2722)
+STAGE = 10.82e-6
 
 
-def bench_data(levels, drifts, gains=None):
-    """A stepped source and an output whose last two ADC samples on each plateau differ by its drift."""
+def bench_data(levels, drifts, gains=None, shaped=False):
+    """A stepped source and an output whose last two ADC samples on each plateau differ by its drift.
+
+    A shaped source first moves by FIRST_STAGE of each change and holds there for STAGE.
+    """
     gains = gains or {level: FULL_SCALE_GAIN if abs(level) > 0.2 else GAIN for level in levels}
     stop = RESET + PLATEAU * len(levels)
     ends = RESET + PLATEAU * np.arange(1, len(levels) + 1)
@@ -28,9 +33,19 @@ def bench_data(levels, drifts, gains=None):
     track_levels = np.tile([0.0, 1.2, 1.2, 0.0], rises.size)
 
     src_corners, src_levels = [0.0, RESET], [0.0, 0.0]
+    stages = []
+    previous = 0.0
     for end, level in zip(ends, levels):
-        src_corners += [end - PLATEAU + 1e-9, end]
+        begin = end - PLATEAU + 1e-9
+        if shaped:
+            stage = previous + FIRST_STAGE * (level - previous)
+            src_corners += [begin, begin + STAGE]
+            src_levels += [stage, stage]
+            stages.append((begin, begin + STAGE, stage))
+            begin += STAGE + 1e-9
+        src_corners += [begin, end]
         src_levels += [level, level]
+        previous = level
 
     instants = falls + 0.5e-9 + ADC_DELAY
     time = np.union1d(np.arange(0.0, stop, 5e-9), np.concatenate([track_corners, src_corners, instants]))
@@ -43,6 +58,8 @@ def bench_data(levels, drifts, gains=None):
         last = instants[instants <= end][-1]
         inside = (time > end - PLATEAU) & (time <= end)
         out[inside] = OFFSET + gains[level] * level + drift * (time[inside] - last) / PERIOD
+    for begin, end, stage in stages:
+        out[(time >= begin) & (time <= end)] = OFFSET + 0.5 * stage
     out = np.where(track < 0.3, out, -out)  # only the sample that the capacitors hold is right
     return {"time": time, "track": track, "out": out, "src": src}
 
@@ -65,6 +82,20 @@ def expected_gain_db(levels, drifts, high, low):
 )
 def test_gains_and_largest_drift(levels, drifts):
     figures = measure(bench_data(levels, drifts))
+    assert figures["dc_gain_db"] == pytest.approx(expected_gain_db(levels, drifts, 0.1, -0.1), abs=1e-9)
+    assert figures["dc_gain_full_scale_db"] == pytest.approx(expected_gain_db(levels, drifts, 0.4, -0.4), abs=1e-9)
+    assert figures["step_drift_mv"] == pytest.approx(1e3 * max(abs(d) for d in drifts), rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "levels, drifts",
+    [
+        ((-0.4, -0.1, 0.1, 0.4), (2e-6, -30e-6, 5e-6, 1e-6)),
+        ((0.4, 0.1, -0.1, -0.4), (-1e-6, 4e-6, 30e-6, -2e-6)),
+    ],
+)
+def test_shaped_steps_read_only_their_nominal_plateaus(levels, drifts):
+    figures = measure(bench_data(levels, drifts, shaped=True))
     assert figures["dc_gain_db"] == pytest.approx(expected_gain_db(levels, drifts, 0.1, -0.1), abs=1e-9)
     assert figures["dc_gain_full_scale_db"] == pytest.approx(expected_gain_db(levels, drifts, 0.4, -0.4), abs=1e-9)
     assert figures["step_drift_mv"] == pytest.approx(1e3 * max(abs(d) for d in drifts), rel=1e-9)
