@@ -16,7 +16,6 @@
 .include $ROOT/circuit/kl_integrator4.spice
 .include $ROOT/circuit/kl_filter.spice
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/small_signal.spice
 
 * SHORTED INPUT
 vsourcep srcp 0 {vcm}

@@ -231,3 +231,34 @@ Trim procedure without a verdict
 --------------------------------
 
 The trim procedure clamped its code at +/-63 and verified with no limit, so a die beyond the span passed with its offset untrimmed. It now ends with a verdict and exits non-zero for a failing die, with the reasons (see the datasheet's "Offset trim").
+
+CI over 220 CPU-minutes
+-----------------------
+
+The clean-clone run of commit 1d40dc3 used 292.7 CPU-minutes, where a machine with two cores runs only about 220 within CI's 120 minutes. A 12 us quiet transient of the whole filter at typ_1p20V_27C (the power deck's netlist, integrator 4 extracted, plain ngspice with ``rusage``) showed where the time goes.
+
+- Loading the 619 PSP transistors takes 89% of the CPU, about 2.6 ms a Newton iteration. A third of them sit static once the reset is released (the bias network, the synchroniser's flops and reset drivers, the trim array's bits and every reset switch), but ngspice's OSDI interface has no bypass and evaluates every device at every iteration.
+- In steady state there are 86 time points a clock period with the trim reads' 25 ns step limit. About 35 of them restart the step after the eight source corners of a period (the 1 ns edges of CLK and of the ADC's track), about 35 follow the phase generator's gates and the OTAs' settling, and 16 lie on the quiet parts at the step limit. The first 3 us of every start take about 460 more, in the reset ramp and the holds over the synchroniser's capture edges.
+- A time point takes about four Newton iterations, and 5% of the points were rejected.
+
+What we kept:
+
+- The small-signal decks (tones, trim span, agree, supply) include ``benches/small_signal.spice``, which sets ``reltol=3e-3 chgtol=1e-13``. On the profile deck this cut the iterations by 19% (10,911 to 8,843) and the steady time points from 86 to 69 a period. The tones moved by at most 0.0003 dB, the agree deck by 0.004 dB, the trim span by 0.002 mV and the supply rejections by 0.07 dB (``signoff sim`` at every corner that CI runs).
+- The step deck shapes each level change to cancel the slower Butterworth pair and reads 39 us after it, so it simulates 162 us in place of 219 us. Against a reference with plain 100 us plateaus, its gains read within 0.0013 dB at the three corners, where the old deck read 0.004 dB high on the DC gain and 0.0125 dB low on the full-scale gain, from the residue of the plateau before.
+- The trim span's code-0 read carries no trim charge and is taken 12 us after the release, within 0.32 uV of a read at 43 us at the three corners.
+- The agree deck runs at a 25 ns step limit, which moved its 50 kHz gain by at most 0.002 dB.
+- The phase benches release RST_N at 0.5 us in place of 2 us and simulate 2.7 us in place of 4.2 us. Their figures moved by at most 5 ps.
+
+What we tried and left:
+
+- The trim runs at ``reltol=3e-3 chgtol=1e-13`` kept their codes, with untrimmed offsets within 1 uV and trimmed offsets within 7.6 uV, but fast_1p32V_105C sample 10 stopped on "timestep too small" at the synchroniser's capture, 2.502 us into its start at 27 C and 1.2 V. We took that stop for the end of a run that was still going, so the clean-clone run of commit 63d5c34 failed on it (256.8 CPU-minutes, 36.8 min of wall time). At ``reltol=3e-3`` alone, samples 5 and 9 at that corner stopped the same way, 1.002 us into the start. The trim keeps the project's setting.
+- ``reltol=5e-3`` stopped the profile deck on "timestep too small" at the synchroniser's capture, 2.756 us in.
+- With ``reltol=3e-3`` the VCM kick deck stopped at slow_1p08V_0C 5.036 us in and the overload deck 19.30 us in, and with ``chgtol=1e-13`` as well the VCM kick deck also stopped at typ_1p20V_27C and the shaped step deck at slow_1p08V_0C. Every node saved up to the VCM kick stop showed integrator 1's OTA slewing on the full-scale input 31 to 36 ns after CLK rose. Its folding node fell from 0.60 to 0.21 V and its boost gate from 0.48 to 0.23 V over two steps of 6.7 and 9.7 ns, after which no step converged. The full-scale decks keep the project's setting.
+- The power deck at the loose setting moved the common-mode rows by 0.19 to 0.25 mV, so it keeps the project's setting.
+- On top of ``reltol=3e-3``, ``trtol=100`` gave no fewer iterations (9,536 against 9,309), and a 40 ns step limit 3% fewer. ``method=trap`` took 8% more iterations, and ``vntol=1e-5`` with ``abstol=1e-10`` 1 to 3% fewer.
+- The tones deck at a 20 or 25 ns step limit read alias_db 0.12 and 0.19 dB higher at typ_1p20V_27C, and a 35 us settle moved attenuation_200k by 0.75 dB. It keeps 10 ns and 40 us.
+- The supply deck at 20 or 25 ns moved the better seed's 1.98 MHz rejection by 0.14 and 0.18 dB. It keeps 10 ns.
+- Reading the trim span's +63 and -63 codes 0.5 us earlier moved the span by 0.010 mV, so they keep 43 us.
+- Plateaus of 30 to 36 us in the shaped step deck, rebuilt from the reference's plain steps, would read within 0.0025 dB, but the model misses 0.005 dB with its poles 3% off. The deck keeps 40 us.
+- The ten typical trim records of this work (``signoff sim``) were read again offline. A settle target of 5 uV a period in place of 2.5 uV would have ended reads 4 to 8 us earlier and moved them by up to 40 uV, and minimum waits below 40 and 35 us with the same target would have saved about 2 us a read and moved the untrimmed reads by up to 18 uV. Both stay as they are.
+- A constant and the two Butterworth ring modes fit each of those records from 12 to 42 us after the release within 0.06 to 0.55 uV rms, and today's reads still hold up to 21 uV of that ring. A read that took its level from such a fit could come about 15 us earlier, but it would change the production procedure and the architecture's reads at 40 and 35 us, so it is not built.

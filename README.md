@@ -146,4 +146,4 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 - Integrator 4 is drawn as mirror images about one centre line, with every capacitor's bottom plate on its driven side, so that the P and N halves of each differential net have the same wiring.
 - While RST_N is low the phases run, every virtual ground is tied to VCMI and every output pair is shorted. The release is synchronised so that P1 is the first phase.
 - The trim array swings 3 fF units per side between VREFP and VREFN into integrator 4. Against its 0.6 pF load termination, which the two ladder terminations halve at DC, that is 0.25 mV input-referred per code on the schematic. The drawn array's top-plate tabs raise it to about 0.31 mV over the whole span as extracted, and the trim probes read 0.31 to 0.39 mV over their few codes.
-- The project's simulator setting is `klu method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim reads and the tones, step, power, trim span and VCM kick decks use. The start-up deck tightens it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge. The offset budget's operating points select ngspice's Sparse solver, with which they converge by gmin stepping.
+- The project's simulator setting is `klu method=gear reltol=1e-3 trtol=50 rshunt=1e12`, which the trim, step, power, VCM kick and overload decks use. The small-signal decks (tones, trim span, agree, supply) include `benches/small_signal.spice`, which loosens it to `reltol=3e-3 chgtol=1e-13` for a fifth fewer Newton iterations. The start-up deck tightens it to `trtol=25`, and the phase bench to `reltol=1e-4 trtol=7`. A trim read at code 20 agreed with a `reltol=1e-4 trtol=7` run within 11 uV at `trtol=25` and 54 uV (0.2 LSB) at `trtol=50`, and that tight setting costs about five times the CPU. `rshunt` lets the supply-ramp start converge. The offset budget's operating points select ngspice's Sparse solver, with which they converge by gmin stepping.
