@@ -262,3 +262,5 @@ What we tried and left:
 - Plateaus of 30 to 36 us in the shaped step deck, rebuilt from the reference's plain steps, would read within 0.0025 dB, but the model misses 0.005 dB with its poles 3% off. The deck keeps 40 us.
 - The ten typical trim records of this work (``signoff sim``) were read again offline. A settle target of 5 uV a period in place of 2.5 uV would have ended reads 4 to 8 us earlier and moved them by up to 40 uV, and minimum waits below 40 and 35 us with the same target would have saved about 2 us a read and moved the untrimmed reads by up to 18 uV. Both stay as they are.
 - A constant and the two Butterworth ring modes fit each of those records from 12 to 42 us after the release within 0.06 to 0.55 uV rms, and today's reads still hold up to 21 uV of that ring. A read that took its level from such a fit could come about 15 us earlier, but it would change the production procedure and the architecture's reads at 40 and 35 us, so it is not built.
+
+The clean-clone run of commit ac8a31d, with the trim back on the project's setting, used 277.4 CPU-minutes and 39.0 min of wall time, and the trim runs took 171.7 of them. The budget of 220 stays in ``signoff/pending``.
