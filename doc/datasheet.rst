@@ -31,7 +31,7 @@ Ports
      - differential input, 0.8 Vpp full scale, common mode VCM
    * - OUTP, OUTN
      - output
-     - differential output, valid while CLK is high, sampled by the ADC before CLK falls
+     - differential output, valid from 10 ns after CLK rises until CLK falls, sampled by the ADC before CLK falls
    * - CLK
      - input
      - 2 MHz clock, 45 to 55% duty
@@ -71,7 +71,7 @@ Operating conditions
    * - source
      - 5 kOhm per side
    * - load
-     - 1 pF sampling capacitor per side, bottom-plate sampled
+     - 1 pF sampling capacitor per side, bottom-plate sampled, tracking from at least 10 ns after CLK rises
    * - full scale
      - 0.8 Vpp differential
    * - bias current
@@ -82,13 +82,13 @@ Performance
 
 .. include:: results.rst
 
-The table and the plots below come from the clean-clone CI run of commit 1d40dc3. ``doc/plots.py`` draws the plots from that run's output folder. In them, the transistor points are ngspice runs of the whole filter with integrator 4 extracted, and the curves are the model.
+The table and the plots below come from the clean-clone CI run of commit ac8a31d. ``doc/plots.py`` draws the plots from that run's output folder. In them, the transistor points are ngspice runs of the whole filter with integrator 4 extracted, and the curves are the model.
 
 The filter's response at the three corners, with the model from that corner's block simulations beside the transistor tones, and the ideal LDI ladder:
 
 .. image:: kl_response.png
 
-Every transistor figure read at the ADC is the differential voltage that its two capacitors hold, read 3 ns after track falls. Both plates open on that edge, so the charge of the top switches' gates is still in the sample (finding R22 of the design review).
+Every transistor figure read at the ADC is the differential voltage that its two capacitors hold, read 3 ns after track falls. Both plates open on that edge, so the charge of the top switches' gates is still in the sample (finding R22 of the design review). The benches' ADC tracks from 10 ns after CLK rises until 6 ns before CLK falls. An ADC that starts to track on the CLK rising edge loads the output while integrator 4 still integrates, and the DC gain then fails the specification's 0.2 dB.
 
 The settled differential step at the three corners, read at the ADC instant:
 
@@ -111,9 +111,9 @@ The input-referred offset is trimmed once in production at 27 C and 1.2 V, with 
 3. It computes the code nearest to the offset over the measured LSB, clamped to -63 to +63.
 4. It writes that code to the pins and reads the output once more to verify it, unless the code is one already read.
 
-A read is taken as the mean of the last two ADC samples, and it fails when the output still moves by more than 2% of an LSB over its last clock period. The code is sign and magnitude, with TRIM_SIGN high for negative codes, and a positive code raises the output. The LSB is 0.25 mV on the schematic and about 0.31 mV with integrator 4 extracted, whose drawn units and wiring add to each unit capacitor.
+A read is taken as the mean of the last two ADC samples, and it fails when the output still moves by more than 2% of an LSB over its last clock period. The code is sign and magnitude, with TRIM_SIGN high for negative codes, and a positive code raises the output. The LSB is 0.25 mV on the schematic and about 0.31 mV with integrator 4 extracted, whose drawn units and wiring add unequally to the array's bits.
 
-The procedure ends with a verdict, printed after the figures. A die fails when its offset needs a code beyond +/-63, when its verify read lies further from zero than 0.75 of its measured LSB, or when a read does not settle. Rounding leaves at most half an LSB, and the further quarter covers the array's nonlinearity and the reads' settle error. A failing die exits non-zero with each reason, and it gets no corner read.
+The procedure ends with a verdict, printed after the figures. A die fails when its offset needs a code beyond +/-63, when its verify read lies further from zero than 0.75 of its measured LSB, or when a read does not settle. Rounding leaves at most half an LSB, and the further quarter covers the reads' settle error and the array's nonlinearity away from its major carry. As extracted, the array's wiring adds more to its small bits than to bit 5, so code 32 reads below code 31, and a die whose offset needs a code near +/-32 can fail the verdict with its trimmed offset inside the specification. A failing die exits non-zero with each reason, and it gets no corner read.
 
 .. list-table::
    :header-rows: 1

@@ -207,6 +207,11 @@ The landing that drew integrator 4 was read by one reviewer with the netlists, t
      - low
      - The non-overlap row now takes the last gate of one phase against the first of the other, NMOS gates through 20% and PMOS gates through 80% of VDD, and the window row includes each complement's time below 20%. The phase benches run at 50%, 45% and 55% duty and print the worst. At the three corners the hand-written generator gives 2.83 to 4.96 ns of non-overlap and 218 to 221 ns of window, the routed one 2.91 to 4.93 ns and 218 to 221 ns.
      - rows ``phase_nonoverlap``, ``phase_window`` and their routed twins
+   * - R35
+     - An ADC tracking from the CLK rising edge loads integrator 4 while it integrates. The extracted trim array is not monotonic at its major carry.
+     - medium, low
+     - Output timing and the verdict's margin stated.
+     - the datasheet
 
 Review of the common-mode reference
 -----------------------------------

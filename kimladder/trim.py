@@ -43,7 +43,10 @@ CLOCK_PERIOD = 500e-9
 
 # VERDICT
 # Rounding to the nearest code leaves at most half an LSB. The verify read may lie a quarter of
-# an LSB further out, for the array's nonlinearity and the reads' settle error.
+# an LSB further out, for the reads' settle error and the array's nonlinearity away from its
+# major carry. As extracted, the array's wiring adds more to its small bits than to bit 5, so
+# code 32 reads below code 31, and a die that needs a code near +/-32 can fail here with its
+# trimmed offset inside the specification.
 VERIFY_LIMIT = 0.75  # of the die's measured LSB
 
 # TRIM PINS

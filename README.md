@@ -147,7 +147,7 @@ Two more targets serve the documents. `make routed` runs the phase generator thr
 | port | direction | function |
 |---|---|---|
 | INP, INN | input | differential input, 0.8 Vpp full scale, common mode VCM |
-| OUTP, OUTN | output | differential output, valid while CLK is high, sampled by the ADC before CLK falls |
+| OUTP, OUTN | output | differential output, valid from 10 ns after CLK rises until CLK falls, sampled by the ADC before CLK falls |
 | CLK | input | 2 MHz clock, 45 to 55% duty |
 | RST_N | input | low holds the filter in reset, synchronised release with P1 first |
 | IBIAS | input | 10 uA sourced into the macro |
